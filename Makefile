@@ -1,0 +1,40 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := mintx_edge mintx_bias mintx_dline mintx_core mintx_outbias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlist pulse test check signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem needs a writable ~/.xschem, and undo in memory when several start in one second
+build/netlist/%.spice: xschem/%.sch xschem/*.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(@D) --tcl 'set undo_type memory; set top_is_subckt 1' $< >$@.log 2>&1
+	@test -s $@ || { cat $@.log; exit 1; }
+	@! grep -i "not found\|error" $@.log
+
+build/netlist/mintx_core.spice: xschem/mintx_trigen.sch xschem/mintx_outstage.sch
+
+# the whole generator at typical: the pulse bench, its figures, and a plot of pulse and spectrum
+pulse: netlist
+	signoff sim signoff/mintx.toml pulse --corner tt
+	python3 -m mintx.plot build/signoff/mintx.sim.pulse/spec/pulse/tt doc/pulse_tt.png \
+		--title "isolated pulse on the 50 ohm load, schematic, tt (make pulse)"
+
+test:
+	python3 -m pytest -q tests
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# every configuration whole; OPEN (all misses listed as pending) exits 0, FAIL and ERROR do not
+signoff: netlist
+	@echo "pending rows (signoff/pending):"
+	@sed 's/^/  /' signoff/pending
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,154 @@
+"""Jitter estimate along the path to lobe D: each stage's .noise at its switching point over its edge slew.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate.
+Each stage's input is held by a bench source at the level that puts its output at mid-supply, which
+also shorts the noise of the stages before it. A line's bias network is common to its five stages, so
+its part is added in amplitude over them first.
+"""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+from benches.benchlib import deck, environment, fixture, ngspice
+from mintx.jitter import combine
+from mintx.waveform import read_raw, read_wrdata
+
+LINE = "xdut.xline_p"
+
+# name, forced input, output, edge of the output after a rising data edge
+STAGES = [
+    ("edge1", "data", "xdut.xedge.eb", -1),
+    ("edge2", "xdut.xedge.eb", "xdut.e", 1),
+    ("s0", "xdut.e", f"{LINE}.n0", -1),
+    ("s1", f"{LINE}.n0", f"{LINE}.n1", 1),
+    ("s2", f"{LINE}.n1", f"{LINE}.n2", -1),
+    ("s3", f"{LINE}.n2", f"{LINE}.n3", 1),
+    ("s4", f"{LINE}.n3", f"{LINE}.n4", -1),
+    ("tap4", f"{LINE}.n4", "xdut.bp4", 1),
+    ("nor_d", "xdut.bp4", "xdut.xcore.gd", -1),
+]
+
+# devices of one starved stage; every other device of the line or of mintx_bias sets the shared bias
+STAGE_DEVICE = re.compile(r"\.xm[np](base|leg|switch|tap)\w*$")
+
+
+def bench(body):
+    return deck("mintx jitter stage", fixture() + body)
+
+
+def crossing(t, v, level, sense, after):
+    """First time after 'after' that v crosses level in the given sense, and the slope there."""
+    sign = sense * (v - level)
+    index = np.flatnonzero((sign[:-1] < 0) & (sign[1:] >= 0) & (t[:-1] >= after))
+    if not index.size:
+        return None
+    i = index[0]
+    slope = (v[i + 1] - v[i]) / (t[i + 1] - t[i])
+    return t[i] + (level - v[i]) / slope, abs(slope)
+
+
+def transient(folder, vdd):
+    nodes = [output for _, _, output, _ in STAGES] + ["xdut.xcore.gd", "out_load"]
+    probes = " ".join(f"v({node})" for node in dict.fromkeys(nodes))
+    ngspice(folder, "edges", bench(f"""
+vdata data_src 0 pulse(0 {{vdd}} 19.96875n 62.5p 62.5p 437.5p 1u)
+.control
+tran 1p 21n 19.5n 1p
+set wr_singlescale
+set wr_vecnames
+wrdata edges.txt {probes}
+.endc"""))
+    t, *waves = read_wrdata(folder / "edges.txt", [f"v({node})" for node in dict.fromkeys(nodes)])
+    wave = dict(zip(dict.fromkeys(nodes), waves))
+
+    slews = {}
+    for name, _, output, sense in STAGES:
+        found = crossing(t, wave[output], vdd / 2, sense, 20e-9)
+        if found is None:
+            sys.exit(f"{output} never crosses mid-supply after the data edge")
+        slews[name] = found[1]
+
+    # lobe D's trailing half-peak on the load sets the output device's point and slew
+    load = wave["out_load"] - wave["out_load"][t < 20e-9].mean()
+    tip = int(np.argmin(np.where(t > 20e-9, load, np.inf)))
+    found = crossing(t[tip:], load[tip:], load[tip] / 2, 1, t[tip])
+    if found is None:
+        sys.exit("lobe D has no trailing half-peak on the load")
+    time, slews["out_d"] = found
+    gate_d = float(np.interp(time, t, wave["xdut.xcore.gd"]))
+    return slews, gate_d
+
+
+def trip_level(folder, name, forced, output, vdd):
+    ngspice(folder, f"dc_{name}", bench(f"""
+vdata data_src 0 {{vdd}}
+vforce {forced} 0 0
+.control
+dc vforce 0 {vdd} 1m
+set wr_singlescale
+set wr_vecnames
+wrdata dc_{name}.txt v({output})
+.endc"""))
+    level, response = read_wrdata(folder / f"dc_{name}.txt", [f"v({output})"])
+    above = np.flatnonzero(np.diff(np.sign(response - vdd / 2)) != 0)
+    if above.size != 1:
+        sys.exit(f"{name}: {output} crosses mid-supply {above.size} times over the sweep of {forced}")
+    i = above[0]
+    return level[i] + (vdd / 2 - response[i]) * (level[i + 1] - level[i]) / (response[i + 1] - response[i])
+
+
+def noise_parts(folder, name, forced, output, level):
+    ngspice(folder, f"noise_{name}", bench(f"""
+vdata data_src 0 {{vdd}}
+vforce {forced} 0 dc {level:.6f} ac 1
+.control
+op
+noise v({output}) vforce dec 20 1meg 100g 1
+setplot noise1
+set filetype=ascii
+write noise_{name}.raw
+.endc"""))
+    names, data = read_raw(folder / f"noise_{name}.raw")
+    freq = data[:, 0]
+    own = bias = 0.0
+    for column, label in enumerate(names):
+        if not label.startswith("onoise_") or label == "onoise_spectrum":
+            continue
+        device = label.split()[0][len("onoise_n."):].rsplit(".", 1)[0] if label.startswith("onoise_n.") \
+            else label.split()[0][len("onoise_"):]
+        power = np.trapezoid(data[:, column] ** 2, freq)
+        shared = device.startswith("xdut.xbias.") or (device.startswith(LINE + ".")
+                                                       and not STAGE_DEVICE.search(device))
+        if shared:
+            bias += power
+        else:
+            own += power
+    return np.sqrt(own), np.sqrt(bias)
+
+
+def main():
+    _, _, folder = environment()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    slews, gate_d = transient(folder, vdd)
+
+    parts = []
+    for name, forced, output, _ in STAGES:
+        level = trip_level(folder, name, forced, output, vdd)
+        own, bias = noise_parts(folder, name, forced, output, level)
+        parts.append((name, own, slews[name], None))
+        if bias > 0:
+            parts.append((f"{name}_bias", bias, slews[name], "bias"))
+    own, bias = noise_parts(folder, "out_d", "xdut.xcore.gd", "out", gate_d)
+    parts.append(("out_d", np.hypot(own, bias), slews["out_d"], None))
+
+    total, each = combine(parts)
+    print(f"jitter_rms_ps = {total:.4f}")
+    for name, value in each.items():
+        print(f"part_{name}_ps = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()
