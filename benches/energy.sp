@@ -3,7 +3,6 @@ mintx energy: 20 ones at 1 Gb/s, supply energy per pulse over the last 16
 
 vdata data_src 0 pulse(0 {vdd} 19.96875n 62.5p 62.5p 437.5p 1n)
 
-.option num_threads=1 method=gear reltol=1e-4
 .save v(out) v(vsup) i(vsup)
 
 * 24 ns to 40 ns holds ones 5 to 20; the bench bias current is added at vdd
@@ -14,7 +13,7 @@ vdata data_src 0 pulse(0 {vdd} 19.96875n 62.5p 62.5p 437.5p 1n)
 op
 let op_out = v(out)
 echo "op_out_v = $&op_out"
-tran 1p 40n 19n
+tran 10p 40n 19n
 let energy = (-q_supply + 16e-9*20e-6)*v_supply/16
 let energy_pj = energy*1e12
 echo "energy_pj = $&energy_pj"

@@ -13,14 +13,13 @@ vdata data_src 0 pwl(
 + 33.53125n 0 34.96875n 0 35.03125n {vdd} 35.46875n {vdd}
 + 35.53125n 0)
 
-.option num_threads=1 method=gear reltol=1e-4
 .save v(out) v(out_load)
 
 .control
 op
 let op_out = v(out)
 echo "op_out_v = $&op_out"
-tran 1p 37.5n 18.9n
+tran 10p 37.5n 18.9n
 set wr_singlescale
 set wr_vecnames
 wrdata func.txt v(out_load)

@@ -56,7 +56,7 @@ def transient(folder, vdd):
     ngspice(folder, "edges", bench(f"""
 vdata data_src 0 pulse(0 {{vdd}} 19.96875n 62.5p 62.5p 437.5p 1u)
 .control
-tran 1p 21n 19.5n 1p
+tran 10p 21n 19.5n
 set wr_singlescale
 set wr_vecnames
 wrdata edges.txt {probes}

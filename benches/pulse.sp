@@ -3,15 +3,13 @@ mintx pulse: one isolated one, load voltage for the spectrum
 
 vdata data_src 0 pulse(0 {vdd} 19.96875n 62.5p 62.5p 437.5p 1u)
 
-.option num_threads=1 method=gear reltol=1e-4
 .save v(out) v(out_load)
 
 .control
 op
 let op_out = v(out)
 echo "op_out_v = $&op_out"
-* 2 ps steps at most, so the spectrum is good to beyond 20 GHz
-tran 1p 23n 18.9n 2p
+tran 10p 23n 18.9n
 set wr_singlescale
 set wr_vecnames
 wrdata pulse.txt v(out_load)

@@ -19,7 +19,9 @@ def run_block(code_n, code_p, tag):
 alterparam code_n={code_n}
 alterparam code_p={code_p}
 reset
-tran 1p 20.9n 19.5n 1p
+tran 10p 20.9n 19.5n
+set wr_singlescale
+set wr_vecnames
 wrdata gates_{tag}.txt {probes}
 """
 

@@ -26,13 +26,13 @@ C {lab_pin.sym} 260 -30 0 1 {name=l3 lab=iref}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=vbn}
 C {lab_pin.sym} 260 30 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 260 0 0 1 {name=l6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MNmirror l=0.2u w=0.41u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MNmirror l=0.2u w=0.44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {half the reference into vbp} 510 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 -30 0 1 {name=l7 lab=vbp}
 C {lab_pin.sym} 460 0 0 0 {name=l8 lab=vbn}
 C {lab_pin.sym} 500 30 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 500 0 0 1 {name=l10 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MPdiode l=0.2u w=1.03u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MPdiode l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {1/33 of a stage at code 100} 750 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 -30 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 700 0 0 0 {name=l12 lab=vbp}
@@ -236,7 +236,7 @@ C {lab_pin.sym} 500 1170 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 460 1200 0 0 {name=l160 lab=n0}
 C {lab_pin.sym} 500 1230 0 1 {name=l161 lab=b0}
 C {lab_pin.sym} 500 1200 0 1 {name=l162 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1200 0 0 {name=MNtap0 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1200 0 0 {name=MNtap0 l=0.13u w=1.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1170 0 1 {name=l163 lab=b0}
 C {lab_pin.sym} 700 1200 0 0 {name=l164 lab=n0}
 C {lab_pin.sym} 740 1230 0 1 {name=l165 lab=vss}
@@ -302,7 +302,7 @@ C {lab_pin.sym} 20 1650 0 1 {name=l211 lab=vdd}
 C {lab_pin.sym} -20 1680 0 0 {name=l212 lab=n1}
 C {lab_pin.sym} 20 1710 0 1 {name=l213 lab=b1}
 C {lab_pin.sym} 20 1680 0 1 {name=l214 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1680 0 0 {name=MNtap1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1680 0 0 {name=MNtap1 l=0.13u w=1.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 1650 0 1 {name=l215 lab=b1}
 C {lab_pin.sym} 220 1680 0 0 {name=l216 lab=n1}
 C {lab_pin.sym} 260 1710 0 1 {name=l217 lab=vss}
@@ -368,7 +368,7 @@ C {lab_pin.sym} 1460 1890 0 1 {name=l263 lab=vdd}
 C {lab_pin.sym} 1420 1920 0 0 {name=l264 lab=n2}
 C {lab_pin.sym} 1460 1950 0 1 {name=l265 lab=b2}
 C {lab_pin.sym} 1460 1920 0 1 {name=l266 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1920 0 0 {name=MNtap2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1920 0 0 {name=MNtap2 l=0.13u w=1.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 1890 0 1 {name=l267 lab=b2}
 C {lab_pin.sym} 1660 1920 0 0 {name=l268 lab=n2}
 C {lab_pin.sym} 1700 1950 0 1 {name=l269 lab=vss}
@@ -434,7 +434,7 @@ C {lab_pin.sym} 980 2370 0 1 {name=l315 lab=vdd}
 C {lab_pin.sym} 940 2400 0 0 {name=l316 lab=n3}
 C {lab_pin.sym} 980 2430 0 1 {name=l317 lab=b3}
 C {lab_pin.sym} 980 2400 0 1 {name=l318 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MNtap3 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MNtap3 l=0.13u w=1.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2370 0 1 {name=l319 lab=b3}
 C {lab_pin.sym} 1180 2400 0 0 {name=l320 lab=n3}
 C {lab_pin.sym} 1220 2430 0 1 {name=l321 lab=vss}
@@ -500,7 +500,7 @@ C {lab_pin.sym} 500 2850 0 1 {name=l367 lab=vdd}
 C {lab_pin.sym} 460 2880 0 0 {name=l368 lab=n4}
 C {lab_pin.sym} 500 2910 0 1 {name=l369 lab=b4}
 C {lab_pin.sym} 500 2880 0 1 {name=l370 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 2880 0 0 {name=MNtap4 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2880 0 0 {name=MNtap4 l=0.13u w=1.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 2850 0 1 {name=l371 lab=b4}
 C {lab_pin.sym} 700 2880 0 0 {name=l372 lab=n4}
 C {lab_pin.sym} 740 2910 0 1 {name=l373 lab=vss}

@@ -29,13 +29,13 @@ C {lab_pin.sym} -20 -260 0 0 {name=l5 lab=bn0}
 C {lab_pin.sym} 20 -290 0 1 {name=l6 lab=bn0i}
 C {lab_pin.sym} 20 -230 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -260 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MA3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MA3 l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {sharpens the tap edge for the window gate} 240 -450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -400 0 0 {name=l9 lab=bn0i}
 C {lab_pin.sym} 220 -430 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 220 -370 0 1 {name=l11 lab=bn0b}
 C {lab_pin.sym} 220 -400 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -260 0 0 {name=MA4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -260 0 0 {name=MA4 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -260 0 0 {name=l13 lab=bn0i}
 C {lab_pin.sym} 220 -290 0 1 {name=l14 lab=bn0b}
 C {lab_pin.sym} 220 -230 0 1 {name=l15 lab=vss}
@@ -58,12 +58,12 @@ C {lab_pin.sym} 380 -260 0 0 {name=l25 lab=bn1}
 C {lab_pin.sym} 420 -290 0 1 {name=l26 lab=bn1i}
 C {lab_pin.sym} 420 -230 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 420 -260 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MA7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MA7 l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -400 0 0 {name=l29 lab=bn1i}
 C {lab_pin.sym} 620 -430 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 620 -370 0 1 {name=l31 lab=bn1b}
 C {lab_pin.sym} 620 -400 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -260 0 0 {name=MA8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -260 0 0 {name=MA8 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -260 0 0 {name=l33 lab=bn1i}
 C {lab_pin.sym} 620 -290 0 1 {name=l34 lab=bn1b}
 C {lab_pin.sym} 620 -230 0 1 {name=l35 lab=vss}
@@ -76,13 +76,13 @@ C {capa.sym} 700 -100 0 0 {name=CA4 m=1 value=1f}
 T {wire, 5 um} 720 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -130 0 0 {name=l39 lab=bn1b}
 C {lab_pin.sym} 700 -70 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=MA9 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=MA9 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stack slope sets the triangle, late input on top, outer lobe scaled down} 940 -450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 -400 0 0 {name=l41 lab=bn0b}
 C {lab_pin.sym} 920 -430 0 1 {name=l42 lab=ga}
 C {lab_pin.sym} 920 -370 0 1 {name=l43 lab=gax}
 C {lab_pin.sym} 920 -400 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -260 0 0 {name=MA10 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -260 0 0 {name=MA10 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 -260 0 0 {name=l45 lab=bn1b}
 C {lab_pin.sym} 920 -290 0 1 {name=l46 lab=gax}
 C {lab_pin.sym} 920 -230 0 1 {name=l47 lab=vss}
@@ -197,13 +197,13 @@ C {lab_pin.sym} -20 1340 0 0 {name=l121 lab=bn2}
 C {lab_pin.sym} 20 1310 0 1 {name=l122 lab=bn2i}
 C {lab_pin.sym} 20 1370 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 20 1340 0 1 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MC3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MC3 l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {sharpens the tap edge for the window gate} 240 1150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 1200 0 0 {name=l125 lab=bn2i}
 C {lab_pin.sym} 220 1170 0 1 {name=l126 lab=vdd}
 C {lab_pin.sym} 220 1230 0 1 {name=l127 lab=bn2b}
 C {lab_pin.sym} 220 1200 0 1 {name=l128 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1340 0 0 {name=MC4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1340 0 0 {name=MC4 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1340 0 0 {name=l129 lab=bn2i}
 C {lab_pin.sym} 220 1310 0 1 {name=l130 lab=bn2b}
 C {lab_pin.sym} 220 1370 0 1 {name=l131 lab=vss}
@@ -226,12 +226,12 @@ C {lab_pin.sym} 380 1340 0 0 {name=l141 lab=bn3}
 C {lab_pin.sym} 420 1310 0 1 {name=l142 lab=bn3i}
 C {lab_pin.sym} 420 1370 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 420 1340 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MC7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MC7 l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 1200 0 0 {name=l145 lab=bn3i}
 C {lab_pin.sym} 620 1170 0 1 {name=l146 lab=vdd}
 C {lab_pin.sym} 620 1230 0 1 {name=l147 lab=bn3b}
 C {lab_pin.sym} 620 1200 0 1 {name=l148 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1340 0 0 {name=MC8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1340 0 0 {name=MC8 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 1340 0 0 {name=l149 lab=bn3i}
 C {lab_pin.sym} 620 1310 0 1 {name=l150 lab=bn3b}
 C {lab_pin.sym} 620 1370 0 1 {name=l151 lab=vss}
@@ -244,13 +244,13 @@ C {capa.sym} 700 1500 0 0 {name=CC4 m=1 value=1f}
 T {wire, 5 um} 720 1490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 1470 0 0 {name=l155 lab=bn3b}
 C {lab_pin.sym} 700 1530 0 0 {name=l156 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MC9 l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MC9 l=0.13u w=5.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stack slope sets the triangle, late input on top} 940 1150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 1200 0 0 {name=l157 lab=bn2b}
 C {lab_pin.sym} 920 1170 0 1 {name=l158 lab=gc}
 C {lab_pin.sym} 920 1230 0 1 {name=l159 lab=gcx}
 C {lab_pin.sym} 920 1200 0 1 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1340 0 0 {name=MC10 l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1340 0 0 {name=MC10 l=0.13u w=5.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 1340 0 0 {name=l161 lab=bn3b}
 C {lab_pin.sym} 920 1310 0 1 {name=l162 lab=gcx}
 C {lab_pin.sym} 920 1370 0 1 {name=l163 lab=vss}
