@@ -17,22 +17,30 @@ from mintx.jitter import combine
 from mintx.waveform import read_raw, read_wrdata
 
 LINE = "xdut.xline_p"
+OTHER = "xdut.xline_n"
+GATE = "xdut.xcore.xtrigen"
 
-# name, forced input, output, edge of the output after a rising data edge
+# name, forced input, output, sense of the output's edge after a rising data edge, and the nodes
+# held at the level they have before the edge reaches them. Those are the outputs of the stages that
+# follow; they keep the inverters after the stage under test out of their high-gain region, where the
+# operating point has no unique solution.
 STAGES = [
-    ("edge1", "data", "xdut.xedge.eb", -1),
-    ("edge2", "xdut.xedge.eb", "xdut.e", 1),
-    ("s0", "xdut.e", f"{LINE}.n0", -1),
-    ("s1", f"{LINE}.n0", f"{LINE}.n1", 1),
-    ("s2", f"{LINE}.n1", f"{LINE}.n2", -1),
-    ("s3", f"{LINE}.n2", f"{LINE}.n3", 1),
-    ("s4", f"{LINE}.n3", f"{LINE}.n4", -1),
-    ("tap4", f"{LINE}.n4", "xdut.bp4", 1),
-    ("nor_d", "xdut.bp4", "xdut.xcore.gd", -1),
+    ("edge1", "data", "xdut.xedge.eb", -1, {"xdut.e": 0}),
+    ("edge2", "xdut.xedge.eb", "xdut.e", 1, {f"{LINE}.n0": 1, f"{OTHER}.n0": 1}),
+    ("s0", "xdut.e", f"{LINE}.n0", -1, {f"{LINE}.n1": 0, "xdut.bp0": 0, f"{OTHER}.n1": 0, "xdut.bn0": 0}),
+    ("s1", f"{LINE}.n0", f"{LINE}.n1", 1, {f"{LINE}.n2": 1, "xdut.bp1": 1}),
+    ("s2", f"{LINE}.n1", f"{LINE}.n2", -1, {f"{LINE}.n3": 0, "xdut.bp2": 0}),
+    ("s3", f"{LINE}.n2", f"{LINE}.n3", 1, {f"{LINE}.n4": 1, "xdut.bp3": 1}),
+    ("s4", f"{LINE}.n3", f"{LINE}.n4", -1, {f"{LINE}.n5": 0, "xdut.bp4": 0}),
+    ("tap4", f"{LINE}.n4", "xdut.bp4", 1, {f"{LINE}.n5": 0, f"{GATE}.bp4i": 1}),
+    ("gate_inv1", "xdut.bp4", f"{GATE}.bp4i", -1, {f"{GATE}.bp4b": 0}),
+    ("gate_inv2", f"{GATE}.bp4i", f"{GATE}.bp4b", 1, {"xdut.xcore.gd": 1}),
+    ("nor_d", f"{GATE}.bp4b", "xdut.xcore.gd", -1, {}),
 ]
 
-# devices of one starved stage; every other device of the line or of mintx_bias sets the shared bias
-STAGE_DEVICE = re.compile(r"\.xm[np](base|leg|switch|tap)\w*$")
+# devices of one starved stage or the dummy; every other device of the line or of mintx_bias sets the
+# shared bias
+STAGE_DEVICE = re.compile(r"\.xm[np](base|leg|switch|tap|dummy)\w*$")
 
 
 def bench(body):
@@ -51,7 +59,7 @@ def crossing(t, v, level, sense, after):
 
 
 def transient(folder, vdd):
-    nodes = [output for _, _, output, _ in STAGES] + ["xdut.xcore.gd", "out_load"]
+    nodes = [output for _, _, output, _, _ in STAGES] + ["out_load"]
     probes = " ".join(f"v({node})" for node in dict.fromkeys(nodes))
     ngspice(folder, "edges", bench(f"""
 vdata data_src 0 pulse(0 {{vdd}} 19.96875n 62.5p 62.5p 437.5p 1u)
@@ -65,7 +73,7 @@ wrdata edges.txt {probes}
     wave = dict(zip(dict.fromkeys(nodes), waves))
 
     slews = {}
-    for name, _, output, sense in STAGES:
+    for name, _, output, sense, _ in STAGES:
         found = crossing(t, wave[output], vdd / 2, sense, 20e-9)
         if found is None:
             sys.exit(f"{output} never crosses mid-supply after the data edge")
@@ -82,17 +90,21 @@ wrdata edges.txt {probes}
     return slews, gate_d
 
 
-def trip_level(folder, name, forced, output, vdd):
+def clamp_sources(held):
+    return "".join(f"vhold{index} {node} 0 {{vdd*{level}}}\n" for index, (node, level) in enumerate(held.items()))
+
+
+def trip_level(folder, name, forced, output, held, vdd):
     ngspice(folder, f"dc_{name}", bench(f"""
 vdata data_src 0 {{vdd}}
 vforce {forced} 0 0
-.control
+{clamp_sources(held)}.control
 dc vforce 0 {vdd} 1m
 set wr_singlescale
 set wr_vecnames
 wrdata dc_{name}.txt v({output})
 .endc"""))
-    level, response = read_wrdata(folder / f"dc_{name}.txt", [f"v({output})"])
+    level, response = read_wrdata(folder / f"dc_{name}.txt", [f"v({output})"], scale="v-sweep")
     above = np.flatnonzero(np.diff(np.sign(response - vdd / 2)) != 0)
     if above.size != 1:
         sys.exit(f"{name}: {output} crosses mid-supply {above.size} times over the sweep of {forced}")
@@ -100,11 +112,11 @@ wrdata dc_{name}.txt v({output})
     return level[i] + (vdd / 2 - response[i]) * (level[i + 1] - level[i]) / (response[i + 1] - response[i])
 
 
-def noise_parts(folder, name, forced, output, level):
+def noise_parts(folder, name, forced, output, held, level):
     ngspice(folder, f"noise_{name}", bench(f"""
 vdata data_src 0 {{vdd}}
 vforce {forced} 0 dc {level:.6f} ac 1
-.control
+{clamp_sources(held)}.control
 op
 noise v({output}) vforce dec 20 1meg 100g 1
 setplot noise1
@@ -135,13 +147,13 @@ def main():
     slews, gate_d = transient(folder, vdd)
 
     parts = []
-    for name, forced, output, _ in STAGES:
-        level = trip_level(folder, name, forced, output, vdd)
-        own, bias = noise_parts(folder, name, forced, output, level)
+    for name, forced, output, _, held in STAGES:
+        level = trip_level(folder, name, forced, output, held, vdd)
+        own, bias = noise_parts(folder, name, forced, output, held, level)
         parts.append((name, own, slews[name], None))
         if bias > 0:
             parts.append((f"{name}_bias", bias, slews[name], "bias"))
-    own, bias = noise_parts(folder, "out_d", "xdut.xcore.gd", "out", gate_d)
+    own, bias = noise_parts(folder, "out_d", "xdut.xcore.gd", "out", {}, gate_d)
     parts.append(("out_d", np.hypot(own, bias), slews["out_d"], None))
 
     total, each = combine(parts)

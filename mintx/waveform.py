@@ -17,7 +17,7 @@ def read_text(path):
         raise WaveformError(f"{path}: cannot read ({err.strerror})") from None
 
 
-def read_wrdata(path, columns):
+def read_wrdata(path, columns, scale="time"):
     if isinstance(columns, str):
         columns = [columns]
     lines = [(number, line.split()) for number, line in enumerate(read_text(path).splitlines(), 1)]
@@ -27,8 +27,8 @@ def read_wrdata(path, columns):
 
     # header, matched without case because ngspice lowercases vector names
     header = [name.lower() for name in lines[0][1]]
-    if header[0] != "time":
-        raise WaveformError(f"{path}: first column is {lines[0][1][0]!r}, not time "
+    if header[0] != scale:
+        raise WaveformError(f"{path}: first column is {lines[0][1][0]!r}, not {scale} "
                             "(write with wr_singlescale and wr_vecnames)")
     indices = []
     for name in columns:
