@@ -1,10 +1,19 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+VENV := build/venv
+
+# signoff runs the post scripts with the python3 it finds first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CELLS := mintx_edge mintx_bias mintx_dline mintx_core mintx_outbias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist pulse test check signoff clean
 
 all: netlist
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlist: $(NETLISTS)
 
@@ -18,18 +27,18 @@ build/netlist/%.spice: xschem/%.sch xschem/*.sym
 build/netlist/mintx_core.spice: xschem/mintx_trigen.sch xschem/mintx_outstage.sch
 
 # the whole generator at typical: the pulse bench, its figures, and a plot of pulse and spectrum
-pulse: netlist
+pulse: netlist $(VENV)/ready
 	signoff sim signoff/mintx.toml pulse --corner tt
 	python3 -m mintx.plot build/signoff/mintx.sim.pulse/spec/pulse/tt doc/pulse_tt.png \
 		--title "isolated pulse on the 50 ohm load, schematic, tt (make pulse)"
 
-test:
+test: $(VENV)/ready
 	python3 -m pytest -q tests
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # every configuration whole; OPEN (all misses listed as pending) exits 0, FAIL and ERROR do not
-signoff: netlist
+signoff: netlist $(VENV)/ready
 	@echo "pending rows (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done

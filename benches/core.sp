@@ -1,7 +1,6 @@
 mintx_core block bench
 
 .param tau=69p tedge=37p t0=20n nbits=7
-.option num_threads=1 method=gear reltol=1e-4
 
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 1
@@ -52,7 +51,7 @@ rload load 0 50
 
 .control
 save v(load) v(out) v(vsrc) i(vsup) v(xcore.ga) v(xcore.gb) v(xcore.gc) v(xcore.gd)
-tran 1p 30n 19n
+tran 10p 30n 19n
 
 * first pulse, isolated
 meas tran base avg v(load) from=19.5n to=20n

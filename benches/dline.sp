@@ -1,9 +1,7 @@
 mintx delay lines, stage delay, trim reach, taps and energy
-.option num_threads=1 method=gear reltol=1e-4
 
-* trim words under test, code 100 is the typical one
-.param code_n = 4
-.param code_p = 4
+* trim words of the corner
+.include $ROOT/spice/trim.spice
 
 * supply, with one sense source per cell
 vsupply supply 0 {vdd}

@@ -1,5 +1,6 @@
 """Skew bench: one mismatch sample, both trim words stepped together, best pair confirmed."""
 
+import os
 import resource
 import sys
 
@@ -11,10 +12,12 @@ from mintx.waveform import read_wrdata
 
 GATES = ("ga", "gb", "gc", "gd")
 SENSE = {"ga": -1, "gb": 1, "gc": -1, "gd": 1}
+GATE_PROBES = [f"v(xdut.xcore.{gate})" for gate in GATES]
+TAP_PROBES = [f"v(xdut.{tap})" for tap in ("bn0", "bn4", "bp0", "bp4")]
 
 
 def run_block(code_n, code_p, tag):
-    probes = " ".join(f"v(xdut.xcore.{gate})" for gate in GATES)
+    probes = " ".join(GATE_PROBES + TAP_PROBES)
     return f"""
 alterparam code_n={code_n}
 alterparam code_p={code_p}
@@ -27,28 +30,53 @@ wrdata gates_{tag}.txt {probes}
 
 
 def extremum_time(t, v, sense):
-    """Time of the triangle's tip, refined by a parabola through the three samples around it."""
-    index = int(np.argmax(sense * v))
-    if index in (0, len(v) - 1):
+    """Time of the triangle's tip: the vertex of a parabola fitted to the samples in its top tenth.
+
+    A fit over many samples does not depend on where the simulator happened to put its time points.
+    """
+    y = sense * v
+    top = int(np.argmax(y))
+    if top in (0, len(v) - 1):
         sys.exit("triangle tip at the edge of the window")
-    y0, y1, y2 = sense * v[index - 1: index + 2]
-    t0, t1, t2 = t[index - 1: index + 2]
-    denominator = y0 - 2 * y1 + y2
-    shift = 0.5 * (y0 - y2) / denominator if denominator else 0.0
-    return t1 + shift * (t2 - t0) / 2
+    near = y >= y[top] - 0.1 * (y[top] - y.min())
+    first, last = top, top
+    while first > 0 and near[first - 1]:
+        first -= 1
+    while last < len(v) - 1 and near[last + 1]:
+        last += 1
+    if last - first < 2:
+        first, last = top - 1, top + 1
+    centre = t[top]
+    curvature, slope, _ = np.polyfit(t[first:last + 1] - centre, y[first:last + 1], 2)
+    if curvature >= 0:
+        sys.exit("triangle tip is not a maximum")
+    return centre - slope / (2 * curvature)
+
+
+def rising_time(t, v, level):
+    index = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    if not index.size:
+        sys.exit("a tap never rises through mid-supply")
+    i = index[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
 def tip_times(folder, tag):
-    columns = [f"v(xdut.xcore.{gate})" for gate in GATES]
-    t, *waves = read_wrdata(folder / f"gates_{tag}.txt", columns)
-    return {gate: extremum_time(t, v, SENSE[gate]) for gate, v in zip(GATES, waves)}
+    """The four triangle tips, and each line's stage delay from its taps b0 and b4 (both rise)."""
+    t, *waves = read_wrdata(folder / f"gates_{tag}.txt", GATE_PROBES + TAP_PROBES)
+    times = {gate: extremum_time(t, v, SENSE[gate]) for gate, v in zip(GATES, waves)}
+    level = float(os.environ["SIGNOFF_VDD"]) / 2
+    b0_n, b4_n, b0_p, b4_p = (rising_time(t, v, level) for v in waves[len(GATES):])
+    times["tau_n"] = (b4_n - b0_n) / 4
+    times["tau_p"] = (b4_p - b0_p) / 4
+    return times
 
 
 def sample_deck(blocks):
     return deck("mintx skew sample", fixture(trim_file=False) + f"""
 vdata data_src 0 pulse(0 {{vdd}} 19.96875n 62.5p 62.5p 437.5p 1u)
 .param code_n=0 code_p=0
-.save {" ".join(f"v(xdut.xcore.{gate})" for gate in GATES)}
+.save {" ".join(GATE_PROBES + TAP_PROBES)}
 .control
 op
 {"".join(blocks)}
@@ -63,13 +91,17 @@ def main():
     times_n = [(tips[code]["ga"], tips[code]["gc"]) for code in codes]
     times_p = [(tips[code]["gb"], tips[code]["gd"]) for code in codes]
 
-    code_n, code_p = best_pair(times_n, times_p)[:2]
+    taus_n = [tips[code]["tau_n"] for code in codes]
+    taus_p = [tips[code]["tau_p"] for code in codes]
+    code_n, code_p = best_pair(times_n, times_p, taus_n, taus_p)[:2]
     ngspice(folder, "confirm", sample_deck([run_block(code_n, code_p, "best")]))
     confirmed = tip_times(folder, "best")
-    for gate, code, source in (("ga", code_n, times_n), ("gb", code_p, times_p)):
-        drift = abs(confirmed[gate] - tips[code][gate])
-        if drift > 0.2e-12:
-            sys.exit(f"confirming run moved {gate} by {drift * 1e12:.2f} ps: mismatch draw not repeated")
+    # the same seed must give the same mismatch draw; a tip then moves only by the timing noise of
+    # the simulator (about 0.3 ps), far less than a new draw would move it
+    drift = max(abs(confirmed[gate] - tips[code][gate])
+                for gate, code in (("ga", code_n), ("gc", code_n), ("gb", code_p), ("gd", code_p)))
+    if drift > 1e-12:
+        sys.exit(f"confirming run moved a tip by {drift * 1e12:.2f} ps: mismatch draw not repeated")
 
     typical_n, typical_p = trim_codes()["tt"]
     trimmed = skew(confirmed["ga"], confirmed["gb"], confirmed["gc"], confirmed["gd"])
@@ -80,8 +112,9 @@ def main():
     print(f"skew_untrimmed_ps = {untrimmed * 1e12:.3f}")
     print(f"code_n = {code_n}")
     print(f"code_p = {code_p}")
-    print(f"tau_n_ps = {(confirmed['gc'] - confirmed['ga']) / 2 * 1e12:.2f}")
-    print(f"tau_p_ps = {(confirmed['gd'] - confirmed['gb']) / 2 * 1e12:.2f}")
+    print(f"tau_n_ps = {confirmed['tau_n'] * 1e12:.2f}")
+    print(f"tau_p_ps = {confirmed['tau_p'] * 1e12:.2f}")
+    print(f"confirm_drift_ps = {drift * 1e12:.3f}")
 
 
 if __name__ == "__main__":

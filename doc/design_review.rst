@@ -70,10 +70,10 @@ The plan was reviewed before any circuit existed, by reading and by arithmetic o
    * - R1 skew-band
      - The smallest skew of all 64 pairs can sit at a pair with both lines near 61 ps, where the pulse leaves its band while the skew row passes.
      - medium
-     - The search keeps only pairs with both stage delays within 67 to 71 ps.
-     - Pair-search tests (a smaller skew outside the window is not chosen) and the ``skew`` bench.
+     - The search keeps only pairs whose line delays, taken from each line's taps b0 and b4, both lie within 67 to 71 ps. Smaller LSBs to suit the shorter reach are not built yet.
+     - Pair-search tests (a smaller skew outside the window is not chosen, the lines' own delays bound the search) and the ``skew`` bench.
    * - R2 dc-shift
      - Unequal push and pull charge in long runs of ones shifts the AC-coupled port away from mid-supply through the bias network, and no bench runs long enough to show it.
      - medium
      - Push and pull charge are balanced by sizing, and the divider resistance is kept low.
-     - Not yet: a corner run with the port preset to its settled all-ones level (``mintx:dc_shift``).
+     - Not yet: a corner run with the port preset to its settled all-ones level (``dc_shift`` in the pending list).

@@ -32,15 +32,27 @@ def _times(table, name):
     return rows
 
 
-def best_pair(times_n, times_p, tau_lo=67e-12, tau_hi=71e-12):
+def _delays(taus, times, name):
+    """Stage delays of a line by code: as given (from its taps), or from its two lobe times."""
+    if taus is None:
+        return [(second - first) / 2 for first, second in times]
+    taus = [float(tau) for tau in taus]
+    if len(taus) != len(times) or not all(math.isfinite(tau) and tau > 0 for tau in taus):
+        raise ValueError(f"{name} must be one positive delay a code")
+    return taus
+
+
+def best_pair(times_n, times_p, taus_n=None, taus_p=None, tau_lo=67e-12, tau_hi=71e-12):
     times_n = _times(times_n, "times_n")
     times_p = _times(times_p, "times_p")
+    taus_n = _delays(taus_n, times_n, "taus_n")
+    taus_p = _delays(taus_p, times_p, "taus_p")
 
     pairs = []
     for code_n, (t_a, t_c) in enumerate(times_n):
         for code_p, (t_b, t_d) in enumerate(times_p):
-            tau_n = (t_c - t_a) / 2
-            tau_p = (t_d - t_b) / 2
+            tau_n = taus_n[code_n]
+            tau_p = taus_p[code_p]
             if tau_lo <= tau_n <= tau_hi and tau_lo <= tau_p <= tau_hi:
                 pairs.append(Pair(code_n, code_p, skew(t_a, t_b, t_c, t_d), tau_n, tau_p))
     if not pairs:

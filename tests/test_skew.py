@@ -63,3 +63,17 @@ def test_garbled_times_fail():
         best_pair(path_n([69 * PS]), [(T0, T0 + 138 * PS), (T0,)])
     with pytest.raises(ValueError, match="not finite"):
         best_pair([(T0, float("nan"))], path_p([69 * PS]))
+
+
+def test_line_delays_bound_the_search_when_given():
+    # the lobe times alone put code 0 inside the window; the lines' own delays put it outside
+    times_n = path_n([68.0 * PS, 69.0 * PS])
+    times_p = path_p([68.0 * PS, 69.5 * PS])
+    assert best_pair(times_n, times_p).code_n == 0
+    pair = best_pair(times_n, times_p, taus_n=[66.0 * PS, 69.0 * PS], taus_p=[69.0 * PS, 69.0 * PS])
+    assert pair.code_n == 1 and pair.tau_n == pytest.approx(69.0 * PS)
+
+
+def test_line_delays_of_wrong_length_fail():
+    with pytest.raises(ValueError, match="taus_n"):
+        best_pair(path_n([69 * PS]), path_p([69 * PS]), taus_n=[69 * PS, 70 * PS])

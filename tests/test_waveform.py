@@ -86,3 +86,12 @@ def test_raw_not_a_rawfile_fails(tmp_path):
     path.write_text("time v(out)\n0 1\n")
     with pytest.raises(WaveformError, match="rawfile"):
         read_raw(path)
+
+
+def test_sweep_scale_is_named(tmp_path):
+    path = tmp_path / "dc.txt"
+    path.write_text("v-sweep v(out)\n" + "".join(f"{0.1 * k} {1.2 - 0.1 * k}\n" for k in range(12)))
+    level, out = read_wrdata(path, "v(out)", scale="v-sweep")
+    assert level[3] == pytest.approx(0.3) and out[3] == pytest.approx(0.9)
+    with pytest.raises(WaveformError, match="not time"):
+        read_wrdata(path, "v(out)")
