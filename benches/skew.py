@@ -94,27 +94,31 @@ def main():
     taus_n = [tips[code]["tau_n"] for code in codes]
     taus_p = [tips[code]["tau_p"] for code in codes]
     code_n, code_p = best_pair(times_n, times_p, taus_n, taus_p)[:2]
-    ngspice(folder, "confirm", sample_deck([run_block(code_n, code_p, "best")]))
+
+    # The confirming run repeats one diagonal run first: with the same seed the mismatch draw is the
+    # same and the repeat matches to the femtosecond. The best pair then differs from its diagonal
+    # runs only by the coupling of the two lines through e, the bias and the port.
+    ngspice(folder, "confirm", sample_deck([run_block(code_n, code_n, "repeat"), run_block(code_n, code_p, "best")]))
+    repeat = tip_times(folder, "repeat")
+    drift = max(abs(repeat[gate] - tips[code_n][gate]) for gate in GATES)
+    if drift > 0.01e-12:
+        sys.exit(f"repeated run moved a tip by {drift * 1e12:.3f} ps: mismatch draw not repeated")
     confirmed = tip_times(folder, "best")
-    # the same seed must give the same mismatch draw; a tip then moves only by the timing noise of
-    # the simulator (about 0.3 ps), far less than a new draw would move it
-    drift = max(abs(confirmed[gate] - tips[code][gate])
-                for gate, code in (("ga", code_n), ("gc", code_n), ("gb", code_p), ("gd", code_p)))
-    if drift > 1e-12:
-        sys.exit(f"confirming run moved a tip by {drift * 1e12:.2f} ps: mismatch draw not repeated")
+    coupling = max(abs(confirmed[gate] - tips[code][gate])
+                   for gate, code in (("ga", code_n), ("gc", code_n), ("gb", code_p), ("gd", code_p)))
 
     typical_n, typical_p = trim_codes()["tt"]
     trimmed = skew(confirmed["ga"], confirmed["gb"], confirmed["gc"], confirmed["gd"])
     untrimmed = skew(times_n[typical_n][0], times_p[typical_p][0], times_n[typical_n][1], times_p[typical_p][1])
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"skew bench: nine transients took {cpu.ru_utime + cpu.ru_stime:.0f} s of CPU", file=sys.stderr)
+    print(f"skew bench: ten transients took {cpu.ru_utime + cpu.ru_stime:.0f} s of CPU", file=sys.stderr)
     print(f"skew_ps = {trimmed * 1e12:.3f}")
     print(f"skew_untrimmed_ps = {untrimmed * 1e12:.3f}")
     print(f"code_n = {code_n}")
     print(f"code_p = {code_p}")
     print(f"tau_n_ps = {confirmed['tau_n'] * 1e12:.2f}")
     print(f"tau_p_ps = {confirmed['tau_p'] * 1e12:.2f}")
-    print(f"confirm_drift_ps = {drift * 1e12:.3f}")
+    print(f"path_coupling_ps = {coupling * 1e12:.3f}")
 
 
 if __name__ == "__main__":

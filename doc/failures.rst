@@ -33,5 +33,11 @@ Transients too slow for CI
 Triangle tips timed by where the simulator put its points
    The skew bench first took each tip as the highest sample with a three-point parabola. The same circuit run twice moved a tip by 0.25 ps. The tip is now the vertex of a parabola fitted to every sample in the top tenth of the triangle, which repeats within 0.1 ps.
 
+Confirming run did not repeat the searched times
+   The skew bench confirms its best pair in a second ngspice run with the same seed. Its tips moved by up to 1 ps from the diagonal runs it was searched from, which first read as a mismatch draw not repeated. The cause is real coupling: the two lines share e, the bias block and the port, so path N moves slightly with trim_p. The confirming run now repeats one diagonal run first, which matches to the femtosecond, and prints the coupling as ``path_coupling_ps``. The printed skew is the confirmed pair's own.
+
+Typical code at the slow end of the trim
+   With the typical code at 010, two of 30 mismatch samples had a line faster than 67 ps even at code 000, and the skew bench found no pair. The line's bias diode was widened from 0.82 um to 0.95 um, which brings the typical delay (68.7 ps) to code 100, in the middle of the word.
+
 Jitter operating point did not converge
    With a stage's input held at its switching point, the stages after it were also near their thresholds, and the operating point of the whole chain failed to converge. The output of the next stage (and of the tap buffer on the same node) is now held at the level it has before the edge reaches it.

@@ -1,6 +1,6 @@
 * trim codes by corner (corner_id 0 tt, 1 slow, 2 fast)
 * a larger code gives more starving current and a shorter stage delay
-.param code_n_tt=2 code_p_tt=2
+.param code_n_tt=4 code_p_tt=4
 .param code_n_slow=4 code_p_slow=4
 .param code_n_fast=4 code_p_fast=4
 

@@ -20,7 +20,7 @@ C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=Rfilter w=0.5e-6 l=18e-6 model=rsil body=vs
 T {1k, filters bias noise with Cvbn} 30 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=iref}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MNdiode l=0.2u w=0.82u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MNdiode l=0.2u w=0.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {1/17 of a stage at code 100} 270 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 -30 0 1 {name=l3 lab=iref}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=vbn}
