@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CELLS := mintx_edge mintx_bias mintx_dline mintx_core mintx_outbias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist pulse test check signoff clean
+.PHONY: all netlist pulse blocks test check signoff clean
 
 all: netlist
 
@@ -31,6 +31,11 @@ pulse: netlist $(VENV)/ready
 	signoff sim signoff/mintx.toml pulse --corner tt
 	python3 -m mintx.plot build/signoff/mintx.sim.pulse/spec/pulse/tt doc/pulse_tt.png \
 		--title "isolated pulse on the 50 ohm load, schematic, tt (make pulse)"
+
+# block benches that no specification row reads: stage delays and trim reach, lobe shapes
+blocks: netlist $(VENV)/ready
+	signoff sim signoff/mintx.toml dline --corner tt
+	signoff sim signoff/mintx.toml core --corner tt
 
 test: $(VENV)/ready
 	python3 -m pytest -q tests

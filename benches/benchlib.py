@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,7 +44,6 @@ def ngspice(folder, name, text, minutes=20):
     """Run one deck in folder; exit non-zero on any ngspice error. Returns the log text."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
-    start = time.process_time()
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                           timeout=60 * minutes)
     log = done.stdout + done.stderr

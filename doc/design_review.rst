@@ -51,7 +51,7 @@ The plan was reviewed before any circuit existed, by reading and by arithmetic o
      - With equal LSBs one code step moves the skew by 4 to 6 ps, so residuals split near +/-3 ps.
      - medium
      - Open: both lines are one cell with one LSB, so the vernier of unequal LSBs is not built. The skew bench reports the residual.
-     - ``skew`` bench; the vernier is not yet built.
+     - ``skew`` bench (30 samples: sigma 1.94 ps, 3 sigma 5.8 ps, over the row); the vernier is not yet built.
    * - DR9 search-time
      - An 8 by 8 code search on 30 samples is 1,920 transients.
      - medium

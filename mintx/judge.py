@@ -1,12 +1,9 @@
-import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from mintx.waveform import WaveformError, as_record, print_figures, read_text, read_wrdata, require_span, uniform
+from mintx.waveform import WaveformError, as_record, post_command, read_text, read_wrdata, require_span, uniform
 
 NS = 1e-9
 STEP = 1e-12
@@ -108,25 +105,18 @@ def judge(t, v, t_bits, bits, t_bit=1e-9):
     return len(wrong), wrong
 
 
+def run_figures(folder, column):
+    t, v = read_wrdata(folder / "func.txt", column)
+    t_bits, bits = read_bits(folder / "func_bits.txt")
+    count, wrong = judge(t, v, t_bits, bits)
+    for index, reason in wrong:
+        print(f"bit {index}: {reason}", file=sys.stderr)
+    return {"bit_errors": count}
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m mintx.judge",
-                                     description="Count wrong bits of the func bench's RZ-OOK run.")
-    parser.add_argument("--column", default="v(out_load)", help="load voltage column in func.txt")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="folder with func.txt and func_bits.txt (default $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    try:
-        if not args.dir:
-            raise WaveformError("SIGNOFF_DIR is not set and no --dir given")
-        folder = Path(args.dir)
-        t, v = read_wrdata(folder / "func.txt", args.column)
-        t_bits, bits = read_bits(folder / "func_bits.txt")
-        count, wrong = judge(t, v, t_bits, bits)
-        for index, reason in wrong:
-            print(f"bit {index}: {reason}", file=sys.stderr)
-        print_figures({"bit_errors": count})
-    except ValueError as err:
-        sys.exit(f"judge: {err}")
+    post_command("judge", "Count wrong bits of the func bench's RZ-OOK run.", "func.txt and func_bits.txt",
+                 run_figures, argv)
 
 
 if __name__ == "__main__":

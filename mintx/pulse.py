@@ -1,11 +1,6 @@
-import argparse
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
-from mintx.waveform import WaveformError, as_record, print_figures, read_value, read_wrdata, require_span, uniform
+from mintx.waveform import WaveformError, as_record, post_command, read_value, read_wrdata, require_span, uniform
 
 NS = 1e-9
 STEP = 1e-12
@@ -123,23 +118,14 @@ def pulse_figures(t, v, t_edge):
     return figures
 
 
+def run_figures(folder, column):
+    t, v = read_wrdata(folder / "pulse.txt", column)
+    return pulse_figures(t, v, read_value(folder / "pulse_edge.txt", "t_edge"))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m mintx.pulse",
-                                     description="Figures of the isolated pulse from the pulse bench.")
-    parser.add_argument("--column", default="v(out_load)", help="load voltage column in pulse.txt")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="folder with pulse.txt and pulse_edge.txt (default $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    try:
-        if not args.dir:
-            raise WaveformError("SIGNOFF_DIR is not set and no --dir given")
-        folder = Path(args.dir)
-        t, v = read_wrdata(folder / "pulse.txt", args.column)
-        t_edge = read_value(folder / "pulse_edge.txt", "t_edge")
-        figures = pulse_figures(t, v, t_edge)
-        print_figures(figures)
-    except ValueError as err:
-        sys.exit(f"pulse: {err}")
+    post_command("pulse", "Figures of the isolated pulse from the pulse bench.", "pulse.txt and pulse_edge.txt",
+                 run_figures, argv)
 
 
 if __name__ == "__main__":

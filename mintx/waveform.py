@@ -1,4 +1,7 @@
+import argparse
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -156,3 +159,18 @@ def read_raw(path):
     if not np.isfinite(data).all():
         raise WaveformError(f"{path}: NaN or infinite value")
     return names, data
+
+
+def post_command(name, description, record, figures_of, argv=None):
+    """A bench's post script: figures_of(folder, column) from the run folder, printed as name = value."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m mintx.{name}", description=description)
+    parser.add_argument("--column", default="v(out_load)", help=f"load voltage column in {record}")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help=f"folder with {record} (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    try:
+        if not args.dir:
+            raise WaveformError("SIGNOFF_DIR is not set and no --dir given")
+        print_figures(figures_of(Path(args.dir), args.column))
+    except ValueError as err:
+        sys.exit(f"{name}: {err}")

@@ -25,7 +25,30 @@ The trim codes of each corner are in `spice/trim.spice`; every bench takes them 
 
 ## Results
 
-RESULTS_TABLE
+Figures are from `make check` in a clean clone (`signoff run`, commit 8049210, 2026-12-20). Every transistor figure comes from the schematic netlists with estimated wire loads; nothing is extracted yet, and the model rows have no model. Worst figures are over the tt, slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) corners, at the typical trim code 100 on both lines.
+
+| row | figure | limit | tt | worst corner | status | source |
+|---|---|---|---|---|---|---|
+| function_typical | bit errors, 16-bit RZ-OOK pattern | 0 | 0 | | met | schematic |
+| function | bit errors, every corner | 0 | 0 | 8 at slow | open | schematic |
+| spectrum_bandwidth | -10 dB band (MHz) | at least 500 | 6216 | 6216 at tt | met on the schematic, extraction open | schematic |
+| spectrum_low_edge | lower -10 dB edge (GHz) | at least 3.1 | 3.65 | 0 at slow | open | schematic |
+| spectrum_high_edge | upper -10 dB edge (GHz) | at most 10.6 | 9.87 | 12.20 at fast | open | schematic |
+| spectrum_low_band_rejection | peak over the level below 3.1 GHz (dB) | at least 12 | 16.4 | 5.7 at slow | open | schematic |
+| amplitude | peak-to-peak on 50 ohm (mV) | at least 200 | 263 | 147 at slow | open | schematic |
+| ringing | 0.7 ns after the centre (% of peak) | at most 10 | 0.004 | 0.045 at slow | met on the schematic, extraction open | schematic |
+| skew | 3 sigma about the mean, 30 samples at their best codes (ps) | within 5 | -5.5 to 6.2 | | open | schematic |
+| skew_untrimmed (stretch) | the same at code 100 (ps) | within 5 | -35.8 to 34.5 | | reported | schematic |
+| jitter | pulse-centre jitter estimate (ps rms) | at most 0.5 | 0.60 | 0.77 at slow | open | schematic |
+| jitter_stretch | the same | at most 0.2 | 0.60 | 0.77 at slow | missed (stretch) | schematic |
+| energy | energy per pulse at 1 Gb/s (pJ) | at most 8 | 2.54 | tt only | met | schematic |
+| energy_stretch | the same | at most 4 | 2.54 | tt only | met (stretch) | schematic |
+| model_psd | model PSD, 1 MHz bins (dBm/MHz) | at most -41.3 | | | not built | model |
+| model_agreement | model against transistor peak frequency (%) | at most 5 | | | not built | model |
+
+At tt the pulse peaks at 6.58 GHz, its lobes are +78, -124, +139 and -57 mV with half-widths of 45 to 52 ps (outer over inner 0.51), and the stage delay is 68.7 ps. The 30 trimmed skews have a mean of 0.35 ps and a sigma of 1.94 ps. The jitter estimate is the sum of eleven stages of about 0.2 ps each, and the lines' shared bias adds only 0.01 ps a stage. Every open row stands in `signoff/pending` with its reason. The planted fault `nor_b_taps` (NOR B on the wrong taps) fails `function_typical` as it must.
+
+![pulse and spectrum at tt](doc/pulse_tt.png)
 
 ## Use
 
@@ -36,7 +59,7 @@ make pulse    # simulates the whole generator at typical and writes doc/pulse_tt
 make check    # the tests and the sign-off, which .ci/run calls
 ```
 
-`make check` runs the tests of the measurement code, netlists the schematics and runs `signoff run` on each configuration in `signoff/`. `signoff` is the project's sign-off tool and is needed to build and check the design. The last line it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints. CI_TIME
+`make check` runs the tests of the measurement code, netlists the schematics and runs `signoff run` on each configuration in `signoff/`. `signoff` is the project's sign-off tool and is needed to build and check the design. The last line it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints. On 8 cores `.ci/run` took 19 minutes (the same run), 17 of them in the sign-off, most of that in the 30 skew samples.
 
 ## Layout of the project
 
