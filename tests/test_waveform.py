@@ -65,7 +65,7 @@ def test_figures_never_print_nan(capsys):
 
 
 def test_raw_names_with_spaces_and_values(cases):
-    names, data = read_raw(cases / "noise_small.raw")
+    names, data = read_raw(cases / "noise_rawfile.txt")
     assert names == ["frequency", "onoise_n.x1.xm1.nsg13_lv_pmos_idid",
                      "onoise_n.x1.xr1.nr1_body thermal noise", "onoise_spectrum"]
     assert data.shape == (2, 4)
@@ -74,7 +74,7 @@ def test_raw_names_with_spaces_and_values(cases):
 
 
 def test_raw_short_values_fail(cases, tmp_path):
-    text = (cases / "noise_small.raw").read_text().rsplit("\n", 3)[0] + "\n"
+    text = (cases / "noise_rawfile.txt").read_text().rsplit("\n", 3)[0] + "\n"
     path = tmp_path / "cut.raw"
     path.write_text(text)
     with pytest.raises(WaveformError, match="points"):
