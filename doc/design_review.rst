@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and by arithmetic on ideal waveforms. A second reading of the plan and the specification later added R1 and R2. Each case below gives the failing case found, its severity, the fix now in the design, and the bench or test of this project that covers it. "Not yet" names the part still to be built, which also stands in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading and by arithmetic on ideal waveforms. A second reading of the plan and the specification later added R1 and R2. Each case below gives the failing case found, its severity, the fix now in the design, and the bench or test of this project that covers it. "Not yet" names the part still to be built, which also stands in ``signoff/pending``. Figures in the failing cases are the reviewers' arithmetic on ideal waveforms, not simulations. Figures in the last column are from the sign-off run quoted in the README.
 
 .. list-table::
    :header-rows: 1

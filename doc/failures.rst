@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are from the schematic at tt unless stated otherwise.
+Each entry is a failure met while designing, with its cause and the fix. Figures are from the schematic at tt unless stated otherwise, from design runs of the block benches (``benches/core.sp``, ``benches/dline.sp``) and of the whole circuit while the failure stood. They are not repeated by CI, which runs the circuit as it is now.
 
 Triangle generator too weak to reach the output devices
    A NAND or NOR built only from devices of the tap-load size (NMOS 1 um, PMOS 2 um) drove the output-device gates far too slowly. The triangle tips reached only 0.53 to 0.79 V and the pulse was 26 mV. Each tap now passes through an inverter of exactly the tap-load size and a second inverter of twice that size, and the window gate is formed last, directly on the output-device gate, so the logic is still NAND and NOR of the taps.
