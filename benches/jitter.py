@@ -14,7 +14,7 @@ import numpy as np
 
 from benches.benchlib import deck, environment, fixture, ngspice
 from mintx.jitter import combine
-from mintx.waveform import read_raw, read_wrdata
+from mintx.waveform import crossing, read_raw, read_wrdata
 
 LINE = "xdut.xline_p"
 OTHER = "xdut.xline_n"
@@ -45,17 +45,6 @@ STAGE_DEVICE = re.compile(r"\.xm[np](base|leg|switch|tap|dummy)\w*$")
 
 def bench(body):
     return deck("mintx jitter stage", fixture() + body)
-
-
-def crossing(t, v, level, sense, after):
-    """First time after 'after' that v crosses level in the given sense, and the slope there."""
-    sign = sense * (v - level)
-    index = np.flatnonzero((sign[:-1] < 0) & (sign[1:] >= 0) & (t[:-1] >= after))
-    if not index.size:
-        return None
-    i = index[0]
-    slope = (v[i + 1] - v[i]) / (t[i + 1] - t[i])
-    return t[i] + (level - v[i]) / slope, abs(slope)
 
 
 def transient(folder, vdd):

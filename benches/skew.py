@@ -4,11 +4,9 @@ import os
 import resource
 import sys
 
-import numpy as np
-
 from benches.benchlib import deck, environment, fixture, ngspice, trim_codes
 from mintx.skew import best_pair, skew
-from mintx.waveform import read_wrdata
+from mintx.waveform import crossing, read_wrdata, tip_time
 
 GATES = ("ga", "gb", "gc", "gd")
 SENSE = {"ga": -1, "gb": 1, "gc": -1, "gd": 1}
@@ -29,44 +27,15 @@ wrdata gates_{tag}.txt {probes}
 """
 
 
-def extremum_time(t, v, sense):
-    """Time of the triangle's tip: the vertex of a parabola fitted to the samples in its top tenth.
-
-    A fit over many samples does not depend on where the simulator happened to put its time points.
-    """
-    y = sense * v
-    top = int(np.argmax(y))
-    if top in (0, len(v) - 1):
-        sys.exit("triangle tip at the edge of the window")
-    near = y >= y[top] - 0.1 * (y[top] - y.min())
-    first, last = top, top
-    while first > 0 and near[first - 1]:
-        first -= 1
-    while last < len(v) - 1 and near[last + 1]:
-        last += 1
-    if last - first < 2:
-        first, last = top - 1, top + 1
-    centre = t[top]
-    curvature, slope, _ = np.polyfit(t[first:last + 1] - centre, y[first:last + 1], 2)
-    if curvature >= 0:
-        sys.exit("triangle tip is not a maximum")
-    return centre - slope / (2 * curvature)
-
-
-def rising_time(t, v, level):
-    index = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
-    if not index.size:
-        sys.exit("a tap never rises through mid-supply")
-    i = index[0]
-    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-
-
 def tip_times(folder, tag):
     """The four triangle tips, and each line's stage delay from its taps b0 and b4 (both rise)."""
     t, *waves = read_wrdata(folder / f"gates_{tag}.txt", GATE_PROBES + TAP_PROBES)
-    times = {gate: extremum_time(t, v, SENSE[gate]) for gate, v in zip(GATES, waves)}
+    times = {gate: tip_time(t, v, SENSE[gate]) for gate, v in zip(GATES, waves)}
     level = float(os.environ["SIGNOFF_VDD"]) / 2
-    b0_n, b4_n, b0_p, b4_p = (rising_time(t, v, level) for v in waves[len(GATES):])
+    rises = [crossing(t, v, level, 1) for v in waves[len(GATES):]]
+    if None in rises:
+        sys.exit("a tap never rises through mid-supply")
+    b0_n, b4_n, b0_p, b4_p = (time for time, _ in rises)
     times["tau_n"] = (b4_n - b0_n) / 4
     times["tau_p"] = (b4_p - b0_p) / 4
     return times

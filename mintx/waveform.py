@@ -174,3 +174,41 @@ def post_command(name, description, record, figures_of, argv=None):
         print_figures(figures_of(Path(args.dir), args.column))
     except ValueError as err:
         sys.exit(f"{name}: {err}")
+
+
+def crossing(t, v, level, sense, after=-math.inf):
+    """First time after 'after' that v crosses level rising (sense 1) or falling (-1), and |dv/dt| there.
+
+    Returns None where there is no such crossing.
+    """
+    if sense not in (1, -1):
+        raise ValueError(f"sense must be 1 or -1, got {sense}")
+    side = sense * (np.asarray(v) - level)
+    index = np.flatnonzero((side[:-1] < 0) & (side[1:] >= 0) & (np.asarray(t)[:-1] >= after))
+    if not index.size:
+        return None
+    i = index[0]
+    slope = (v[i + 1] - v[i]) / (t[i + 1] - t[i])
+    return t[i] + (level - v[i]) / slope, abs(slope)
+
+
+def tip_time(t, v, sense):
+    """Time of a triangle's tip (a maximum for sense 1, a minimum for -1): the vertex of a parabola
+    fitted to every sample in its top tenth, so it does not depend on where the time points fell."""
+    y = sense * np.asarray(v)
+    top = int(np.argmax(y))
+    if top in (0, len(y) - 1):
+        raise WaveformError("triangle tip at the edge of the window")
+    near = y >= y[top] - 0.1 * (y[top] - y.min())
+    first, last = top, top
+    while first > 0 and near[first - 1]:
+        first -= 1
+    while last < len(y) - 1 and near[last + 1]:
+        last += 1
+    if last - first < 2:
+        first, last = top - 1, top + 1
+    centre = t[top]
+    curvature, slope, _ = np.polyfit(t[first:last + 1] - centre, y[first:last + 1], 2)
+    if curvature >= 0:
+        raise WaveformError("triangle tip is not an extremum")
+    return centre - slope / (2 * curvature)

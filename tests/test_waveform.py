@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from mintx.waveform import WaveformError, print_figures, read_raw, read_value, read_wrdata, uniform
+from mintx.waveform import WaveformError, crossing, print_figures, read_raw, read_value, read_wrdata, tip_time, uniform
 
 
 def test_reads_ngspice_wrdata(cases):
@@ -95,3 +95,24 @@ def test_sweep_scale_is_named(tmp_path):
     assert level[3] == pytest.approx(0.3) and out[3] == pytest.approx(0.9)
     with pytest.raises(WaveformError, match="not time"):
         read_wrdata(path, "v(out)")
+
+
+def test_crossing_time_and_slope():
+    t = np.linspace(0, 10e-12, 11)
+    ramp = 0.1e12 * t
+    time, slope = crossing(t, ramp, 0.55, 1)
+    assert time == pytest.approx(5.5e-12)
+    assert slope == pytest.approx(0.1e12)
+    assert crossing(t, ramp, 0.55, -1) is None
+    assert crossing(t, ramp[::-1], 0.55, -1)[0] == pytest.approx(4.5e-12)
+    assert crossing(t, ramp, 0.55, 1, after=6e-12) is None
+
+
+def test_tip_time_between_samples():
+    # a rounded tip at 3.3 ps sampled every 1 ps, as a minimum and as a maximum
+    t = np.arange(0, 10e-12, 1e-12)
+    hump = 1 - ((t - 3.3e-12) / 4e-12) ** 2
+    assert tip_time(t, hump, 1) == pytest.approx(3.3e-12, abs=0.01e-12)
+    assert tip_time(t, -hump, -1) == pytest.approx(3.3e-12, abs=0.01e-12)
+    with pytest.raises(WaveformError, match="edge"):
+        tip_time(t, hump, -1)
