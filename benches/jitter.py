@@ -94,11 +94,15 @@ set wr_vecnames
 wrdata dc_{name}.txt v({output})
 .endc"""))
     level, response = read_wrdata(folder / f"dc_{name}.txt", [f"v({output})"], scale="v-sweep")
-    above = np.flatnonzero(np.diff(np.sign(response - vdd / 2)) != 0)
-    if above.size != 1:
-        sys.exit(f"{name}: {output} crosses mid-supply {above.size} times over the sweep of {forced}")
-    i = above[0]
-    return level[i] + (vdd / 2 - response[i]) * (level[i + 1] - level[i]) / (response[i + 1] - response[i])
+    count = np.count_nonzero(np.diff(np.sign(response - vdd / 2)))
+    if count != 1:
+        sys.exit(f"{name}: {output} crosses mid-supply {count} times over the sweep of {forced}")
+
+    # every stage on the path inverts, so its output falls as the sweep rises
+    found = crossing(level, response, vdd / 2, -1)
+    if found is None:
+        sys.exit(f"{name}: {output} rises through mid-supply over the sweep of {forced}; an inverting stage was expected")
+    return found[0]
 
 
 def noise_parts(folder, name, forced, output, held, level):
