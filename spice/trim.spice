@@ -4,5 +4,7 @@
 .param code_n_slow=4 code_p_slow=4
 .param code_n_fast=4 code_p_fast=4
 
-.param code_n={corner_id == 1 ? code_n_slow : corner_id == 2 ? code_n_fast : code_n_tt}
-.param code_p={corner_id == 1 ? code_p_slow : corner_id == 2 ? code_p_fast : code_p_tt}
+* a sweep sets code_at to run both lines at one code
+.param code_at=-1
+.param code_n={code_at >= 0 ? code_at : corner_id == 1 ? code_n_slow : corner_id == 2 ? code_n_fast : code_n_tt}
+.param code_p={code_at >= 0 ? code_at : corner_id == 1 ? code_p_slow : corner_id == 2 ? code_p_fast : code_p_tt}
