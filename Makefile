@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CELLS := mintx_edge mintx_bias mintx_dline mintx_core mintx_outbias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist pulse blocks test check signoff clean
+.PHONY: all netlist pulse blocks window ones crossings test check signoff clean
 
 all: netlist
 
@@ -36,6 +36,20 @@ pulse: netlist $(VENV)/ready
 blocks: netlist $(VENV)/ready
 	signoff sim signoff/mintx.toml dline --corner tt
 	signoff sim signoff/mintx.toml core --corner tt
+
+# the stage-delay window of each corner from a sweep of the trim code, both lines at one code
+window: netlist $(VENV)/ready
+	signoff sim signoff/mintx.toml dline pulse --corner tt,slow,fast --at code_at=0,1,2,3,4,5,6,7 -j 8 --out build/window
+	python3 -m mintx.window build/window doc/tau_window.rst
+
+# the core's mean current into out in a long run of ones, which the pulse_ones bench feeds as DC
+ones: netlist $(VENV)/ready
+	signoff sim signoff/mintx.toml core --corner tt,slow,fast -j 3 --out build/ones
+	python3 -m benches.ones build/ones/spec/core spice/ones.spice
+
+# dline, core and pulse at the crossings of the supply, temperature and passive ranges
+crossings: netlist $(VENV)/ready
+	python3 -m benches.crossings build/crossings doc/crossings.rst
 
 test: $(VENV)/ready
 	python3 -m pytest -q tests

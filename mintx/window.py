@@ -73,18 +73,23 @@ def shrink(low, high, taus):
     return low + lsb(low), high - lsb(high)
 
 
-def printed_figures(log):
-    text = log.read_text()
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", text, re.M)}
+def printed_figures(folder):
+    """Every 'name = number' line that a run printed, its post script's lines included."""
+    figures = {}
+    for name in ("run.log", "post.log"):
+        log = Path(folder) / name
+        if log.is_file():
+            figures.update(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", log.read_text(), re.M))
+    return {name: float(value) for name, value in figures.items()}
 
 
 def sweep(runs, bench, corner):
     rows = []
     for code in CODES:
-        log = Path(runs) / "spec" / bench / f"{corner}_code_at_{code}.0" / "run.log"
-        if not log.is_file():
-            raise ValueError(f"{log} is missing")
-        rows.append(printed_figures(log))
+        folder = Path(runs) / "spec" / bench / f"{corner}_code_at_{code}.0"
+        if not (folder / "run.log").is_file():
+            raise ValueError(f"{folder / 'run.log'} is missing")
+        rows.append(printed_figures(folder))
     return rows
 
 
@@ -93,12 +98,13 @@ def main(argv=None):
     parser.add_argument("runs", type=Path, help="output folder of signoff sim over dline and pulse with --at code_at")
     parser.add_argument("output", type=Path, help="reStructuredText table to write")
     parser.add_argument("--limits", type=Path, default=Path("signoff/mintx.limits.toml"))
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corners swept, with commas between them")
     args = parser.parse_args(argv)
 
     limits = pulse_limits(args.limits)
     lines = []
     try:
-        for corner in CORNERS:
+        for corner in args.corners.split(","):
             lines_at = sweep(args.runs, "dline", corner)
             pulses = sweep(args.runs, "pulse", corner)
             taus = [(row["tau_n_ps"] + row["tau_p_ps"]) / 2 for row in lines_at]
