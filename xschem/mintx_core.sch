@@ -12,9 +12,11 @@ C {ipin.sym} -400 -440 0 0 {name=p5 lab=bp1}
 C {ipin.sym} -400 -400 0 0 {name=p6 lab=bp2}
 C {ipin.sym} -400 -360 0 0 {name=p7 lab=bp3}
 C {ipin.sym} -400 -320 0 0 {name=p8 lab=bp4}
-C {opin.sym} -400 -280 0 0 {name=p9 lab=out}
-C {iopin.sym} -400 -240 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -400 -200 0 0 {name=p11 lab=vss}
+C {ipin.sym} -400 -280 0 0 {name=p9 lab=iq_p}
+C {ipin.sym} -400 -240 0 0 {name=p10 lab=iq_n}
+C {opin.sym} -400 -200 0 0 {name=p11 lab=out}
+C {iopin.sym} -400 -160 0 0 {name=p12 lab=vdd}
+C {iopin.sym} -400 -120 0 0 {name=p13 lab=vss}
 C {xschem/mintx_trigen.sym} 0 0 0 0 {name=xtrigen}
 C {lab_pin.sym} -60 -70 0 0 {name=l1 lab=bn0}
 C {lab_pin.sym} -60 -50 0 0 {name=l2 lab=bn1}
@@ -24,37 +26,59 @@ C {lab_pin.sym} -60 10 0 0 {name=l5 lab=bp1}
 C {lab_pin.sym} -60 30 0 0 {name=l6 lab=bp2}
 C {lab_pin.sym} -60 50 0 0 {name=l7 lab=bp3}
 C {lab_pin.sym} -60 70 0 0 {name=l8 lab=bp4}
-C {lab_pin.sym} 60 -70 0 1 {name=l9 lab=ga}
-C {lab_pin.sym} 60 -50 0 1 {name=l10 lab=gb}
-C {lab_pin.sym} 60 -30 0 1 {name=l11 lab=gc}
-C {lab_pin.sym} 60 -10 0 1 {name=l12 lab=gd}
+C {lab_pin.sym} 60 -70 0 1 {name=l9 lab=na}
+C {lab_pin.sym} 60 -50 0 1 {name=l10 lab=nb}
+C {lab_pin.sym} 60 -30 0 1 {name=l11 lab=nc}
+C {lab_pin.sym} 60 -10 0 1 {name=l12 lab=nd}
 C {lab_pin.sym} 60 10 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 60 30 0 1 {name=l14 lab=vss}
 C {xschem/mintx_outstage.sym} 400 0 0 0 {name=xoutstage}
-C {lab_pin.sym} 340 -30 0 0 {name=l15 lab=ga}
-C {lab_pin.sym} 340 -10 0 0 {name=l16 lab=gb}
-C {lab_pin.sym} 340 10 0 0 {name=l17 lab=gc}
-C {lab_pin.sym} 340 30 0 0 {name=l18 lab=gd}
-C {lab_pin.sym} 460 -30 0 1 {name=l19 lab=out}
-C {lab_pin.sym} 460 -10 0 1 {name=l20 lab=vdd}
-C {lab_pin.sym} 460 10 0 1 {name=l21 lab=vss}
-C {capa.sym} 200 300 0 0 {name=C1 m=1 value=3f}
-T {wire, 20 um} 220 290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 200 270 0 0 {name=l22 lab=ga}
-C {lab_pin.sym} 200 330 0 0 {name=l23 lab=vss}
-C {capa.sym} 260 300 0 0 {name=C2 m=1 value=3f}
-T {wire, 20 um} 280 290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 260 270 0 0 {name=l24 lab=gb}
-C {lab_pin.sym} 260 330 0 0 {name=l25 lab=vss}
-C {capa.sym} 320 300 0 0 {name=C3 m=1 value=3f}
-T {wire, 20 um} 340 290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 270 0 0 {name=l26 lab=gc}
-C {lab_pin.sym} 320 330 0 0 {name=l27 lab=vss}
-C {capa.sym} 380 300 0 0 {name=C4 m=1 value=3f}
-T {wire, 20 um} 400 290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 380 270 0 0 {name=l28 lab=gd}
-C {lab_pin.sym} 380 330 0 0 {name=l29 lab=vss}
-C {capa.sym} 600 300 0 0 {name=C5 m=1 value=6f}
-T {wire, 40 um to the pad} 620 290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 270 0 0 {name=l30 lab=out}
-C {lab_pin.sym} 600 330 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 340 -60 0 0 {name=l15 lab=na}
+C {lab_pin.sym} 340 -40 0 0 {name=l16 lab=nb}
+C {lab_pin.sym} 340 -20 0 0 {name=l17 lab=nc}
+C {lab_pin.sym} 340 0 0 0 {name=l18 lab=nd}
+C {lab_pin.sym} 340 20 0 0 {name=l19 lab=iq_p}
+C {lab_pin.sym} 340 40 0 0 {name=l20 lab=iq_n}
+C {lab_pin.sym} 460 -60 0 1 {name=l21 lab=out}
+C {lab_pin.sym} 460 -40 0 1 {name=l22 lab=ga}
+C {lab_pin.sym} 460 -20 0 1 {name=l23 lab=gb}
+C {lab_pin.sym} 460 0 0 1 {name=l24 lab=gc}
+C {lab_pin.sym} 460 20 0 1 {name=l25 lab=gd}
+C {lab_pin.sym} 460 40 0 1 {name=l26 lab=vdd}
+C {lab_pin.sym} 460 60 0 1 {name=l27 lab=vss}
+C {capa.sym} 0 300 0 0 {name=Cna m=1 value=2f}
+T {wire, 10 um} 20 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 270 0 0 {name=l28 lab=na}
+C {lab_pin.sym} 0 330 0 0 {name=l29 lab=vss}
+C {capa.sym} 300 300 0 0 {name=Cnb m=1 value=2f}
+T {wire, 10 um} 320 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 270 0 0 {name=l30 lab=nb}
+C {lab_pin.sym} 300 330 0 0 {name=l31 lab=vss}
+C {capa.sym} 600 300 0 0 {name=Cnc m=1 value=2f}
+T {wire, 10 um} 620 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 270 0 0 {name=l32 lab=nc}
+C {lab_pin.sym} 600 330 0 0 {name=l33 lab=vss}
+C {capa.sym} 900 300 0 0 {name=Cnd m=1 value=2f}
+T {wire, 10 um} 920 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 270 0 0 {name=l34 lab=nd}
+C {lab_pin.sym} 900 330 0 0 {name=l35 lab=vss}
+C {capa.sym} 1200 300 0 0 {name=Cga m=1 value=3f}
+T {wire, 20 um} 1220 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 270 0 0 {name=l36 lab=ga}
+C {lab_pin.sym} 1200 330 0 0 {name=l37 lab=vss}
+C {capa.sym} 1500 300 0 0 {name=Cgb m=1 value=3f}
+T {wire, 20 um} 1520 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 270 0 0 {name=l38 lab=gb}
+C {lab_pin.sym} 1500 330 0 0 {name=l39 lab=vss}
+C {capa.sym} 0 500 0 0 {name=Cgc m=1 value=3f}
+T {wire, 20 um} 20 490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 470 0 0 {name=l40 lab=gc}
+C {lab_pin.sym} 0 530 0 0 {name=l41 lab=vss}
+C {capa.sym} 300 500 0 0 {name=Cgd m=1 value=3f}
+T {wire, 20 um} 320 490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 470 0 0 {name=l42 lab=gd}
+C {lab_pin.sym} 300 530 0 0 {name=l43 lab=vss}
+C {capa.sym} 600 500 0 0 {name=Cout m=1 value=6f}
+T {wire, 40 um} 620 490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 470 0 0 {name=l44 lab=out}
+C {lab_pin.sym} 600 530 0 0 {name=l45 lab=vss}

@@ -33,17 +33,17 @@ L 4 -60 70 -40 70 {}
 B 5 -62.5 67.5 -57.5 72.5 {name=bp4 dir=in}
 T {bp4} -36 64 0 0 0.12 0.12 {}
 L 4 40 -70 60 -70 {}
-B 5 57.5 -72.5 62.5 -67.5 {name=ga dir=out}
-T {ga} 36 -76 0 1 0.12 0.12 {}
+B 5 57.5 -72.5 62.5 -67.5 {name=na dir=out}
+T {na} 36 -76 0 1 0.12 0.12 {}
 L 4 40 -50 60 -50 {}
-B 5 57.5 -52.5 62.5 -47.5 {name=gb dir=out}
-T {gb} 36 -56 0 1 0.12 0.12 {}
+B 5 57.5 -52.5 62.5 -47.5 {name=nb dir=out}
+T {nb} 36 -56 0 1 0.12 0.12 {}
 L 4 40 -30 60 -30 {}
-B 5 57.5 -32.5 62.5 -27.5 {name=gc dir=out}
-T {gc} 36 -36 0 1 0.12 0.12 {}
+B 5 57.5 -32.5 62.5 -27.5 {name=nc dir=out}
+T {nc} 36 -36 0 1 0.12 0.12 {}
 L 4 40 -10 60 -10 {}
-B 5 57.5 -12.5 62.5 -7.5 {name=gd dir=out}
-T {gd} 36 -16 0 1 0.12 0.12 {}
+B 5 57.5 -12.5 62.5 -7.5 {name=nd dir=out}
+T {nd} 36 -16 0 1 0.12 0.12 {}
 L 4 40 10 60 10 {}
 B 5 57.5 7.5 62.5 12.5 {name=vdd dir=inout}
 T {vdd} 36 4 0 1 0.12 0.12 {}
