@@ -3,11 +3,15 @@
 .subckt mintx vdd vss data ibias trim_n2 trim_n1 trim_n0 trim_p2 trim_p1 trim_p0 out
 
 xedge data e vdd vss mintx_edge
-xbias ibias iref_n iref_p vdd vss mintx_bias
+xbias ibias iref_n iref_p iq_p iq_n vdd vss mintx_bias
 xline_n e iref_n trim_n2 trim_n1 trim_n0 bn0 bn1 bn2 bn3 bn4 vdd vss mintx_dline
 xline_p e iref_p trim_p2 trim_p1 trim_p0 bp0 bp1 bp2 bp3 bp4 vdd vss mintx_dline
 xcore bn0 bn1 bn2 bn3 bp1 bp2 bp3 bp4 out vdd vss mintx_core
 xoutbias out vdd vss mintx_outbias
+
+* replica stand-ins, until the core takes iq_p and iq_n
+xstandin_qp iq_p iq_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xstandin_qn iq_n iq_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
 * unused taps carry one gate input like the others
 xdummy_n4n vss bn4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
