@@ -18,25 +18,35 @@ from mintx.waveform import crossing, read_raw, read_wrdata
 
 LINE = "xdut.xline_p"
 OTHER = "xdut.xline_n"
-GATE = "xdut.xcore.xtrigen"
 
-# name, forced input, output, sense of the output's edge after a rising data edge, and the nodes
-# held at the level they have before the edge reaches them. Those are the outputs of the stages that
-# follow; they keep the inverters after the stage under test out of their high-gain region, where the
-# operating point has no unique solution.
-STAGES = [
-    ("edge1", "data", "xdut.xedge.eb", -1, {"xdut.e": 0}),
-    ("edge2", "xdut.xedge.eb", "xdut.e", 1, {f"{LINE}.n0": 1, f"{OTHER}.n0": 1}),
-    ("s0", "xdut.e", f"{LINE}.n0", -1, {f"{LINE}.n1": 0, "xdut.bp0": 0, f"{OTHER}.n1": 0, "xdut.bn0": 0}),
-    ("s1", f"{LINE}.n0", f"{LINE}.n1", 1, {f"{LINE}.n2": 1, "xdut.bp1": 1}),
-    ("s2", f"{LINE}.n1", f"{LINE}.n2", -1, {f"{LINE}.n3": 0, "xdut.bp2": 0}),
-    ("s3", f"{LINE}.n2", f"{LINE}.n3", 1, {f"{LINE}.n4": 1, "xdut.bp3": 1}),
-    ("s4", f"{LINE}.n3", f"{LINE}.n4", -1, {f"{LINE}.n5": 0, "xdut.bp4": 0}),
-    ("tap4", f"{LINE}.n4", "xdut.bp4", 1, {f"{LINE}.n5": 0, f"{GATE}.bp4i": 1}),
-    ("gate_inv1", "xdut.bp4", f"{GATE}.bp4i", -1, {f"{GATE}.bp4b": 0}),
-    ("gate_inv2", f"{GATE}.bp4i", f"{GATE}.bp4b", 1, {"xdut.xcore.gd": 1}),
-    ("nor_d", f"{GATE}.bp4b", "xdut.xcore.gd", -1, {}),
-]
+
+def core_net(name, netlist_text):
+    """A net of mintx_core's triangle generator, named as in the schematic or in the flat extraction."""
+    if ".subckt mintx_trigen" in netlist_text.lower():
+        return f"xdut.xcore.xtrigen.{name}"
+    return f"xdut.xcore.xtrigen_{name}"
+
+
+def stages(netlist_text):
+    """name, forced input, output, sense of the output's edge after a rising data edge, and the nodes
+    held at the level they have before the edge reaches them. Those are the outputs of the stages that
+    follow; they keep the inverters after the stage under test out of their high-gain region, where the
+    operating point has no unique solution."""
+    first, second = core_net("bp4x", netlist_text), core_net("bp4y", netlist_text)
+    return [
+        ("edge1", "data", "xdut.xedge.eb", -1, {"xdut.e": 0}),
+        ("edge2", "xdut.xedge.eb", "xdut.e", 1, {f"{LINE}.n0": 1, f"{OTHER}.n0": 1}),
+        ("s0", "xdut.e", f"{LINE}.n0", -1, {f"{LINE}.n1": 0, "xdut.bp0": 0, f"{OTHER}.n1": 0, "xdut.bn0": 0}),
+        ("s1", f"{LINE}.n0", f"{LINE}.n1", 1, {f"{LINE}.n2": 1, "xdut.bp1": 1}),
+        ("s2", f"{LINE}.n1", f"{LINE}.n2", -1, {f"{LINE}.n3": 0, "xdut.bp2": 0}),
+        ("s3", f"{LINE}.n2", f"{LINE}.n3", 1, {f"{LINE}.n4": 1, "xdut.bp3": 1}),
+        ("s4", f"{LINE}.n3", f"{LINE}.n4", -1, {f"{LINE}.n5": 0, "xdut.bp4": 0}),
+        ("tap4", f"{LINE}.n4", "xdut.bp4", 1, {f"{LINE}.n5": 0, first: 1}),
+        ("gate_inv1", "xdut.bp4", first, -1, {second: 0}),
+        ("gate_inv2", first, second, 1, {"xdut.xcore.nd": 1}),
+        ("nor_d", second, "xdut.xcore.nd", -1, {}),
+    ]
+
 
 # devices of one starved stage or the dummy; every other device of the line or of mintx_bias sets the
 # shared bias
@@ -47,8 +57,8 @@ def bench(body):
     return deck("mintx jitter stage", fixture() + body)
 
 
-def transient(folder, vdd):
-    nodes = [output for _, _, output, _, _ in STAGES] + ["out_load"]
+def transient(folder, vdd, path):
+    nodes = [output for _, _, output, _, _ in path] + ["xdut.xcore.gd", "out_load"]
     probes = " ".join(f"v({node})" for node in dict.fromkeys(nodes))
     ngspice(folder, "edges", bench(f"""
 vdata data_src 0 pulse(0 {{vdd}} 19.96875n 62.5p 62.5p 437.5p 1u)
@@ -62,21 +72,23 @@ wrdata edges.txt {probes}
     wave = dict(zip(dict.fromkeys(nodes), waves))
 
     slews = {}
-    for name, _, output, sense, _ in STAGES:
+    for name, _, output, sense, _ in path:
         found = crossing(t, wave[output], vdd / 2, sense, 20e-9)
         if found is None:
             sys.exit(f"{output} never crosses mid-supply after the data edge")
         slews[name] = found[1]
 
-    # lobe D's trailing half-peak on the load sets the output device's point and slew
+    # lobe D's trailing half-peak on the load sets the output device's point and slew, and the
+    # coupling network's: the NOR output and the output gate are taken at that instant
     load = wave["out_load"] - wave["out_load"][t < 20e-9].mean()
     tip = int(np.argmin(np.where(t > 20e-9, load, np.inf)))
     found = crossing(t[tip:], load[tip:], load[tip] / 2, 1, t[tip])
     if found is None:
         sys.exit("lobe D has no trailing half-peak on the load")
     time, slews["out_d"] = found
-    gate_d = float(np.interp(time, t, wave["xdut.xcore.gd"]))
-    return slews, gate_d
+    levels = {node: float(np.interp(time, t, wave[node])) for node in ("xdut.xcore.nd", "xdut.xcore.gd")}
+    slews["gate_d"] = abs(float(np.interp(time, t, np.gradient(wave["xdut.xcore.gd"], t))))
+    return slews, levels
 
 
 def clamp_sources(held):
@@ -137,16 +149,20 @@ write noise_{name}.raw
 def main():
     _, _, folder = environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    slews, gate_d = transient(folder, vdd)
+    _, netlist, _ = environment()
+    path = stages(netlist.read_text())
+    slews, levels = transient(folder, vdd, path)
 
     parts = []
-    for name, forced, output, _, held in STAGES:
+    for name, forced, output, _, held in path:
         level = trip_level(folder, name, forced, output, held, vdd)
         own, bias = noise_parts(folder, name, forced, output, held, level)
         parts.append((name, own, slews[name], None))
         if bias > 0:
             parts.append((f"{name}_bias", bias, slews[name], "bias"))
-    own, bias = noise_parts(folder, "out_d", "xdut.xcore.gd", "out", {}, gate_d)
+    own, bias = noise_parts(folder, "gate_d", "xdut.xcore.nd", "xdut.xcore.gd", {}, levels["xdut.xcore.nd"])
+    parts.append(("gate_d", np.hypot(own, bias), slews["gate_d"], None))
+    own, bias = noise_parts(folder, "out_d", "xdut.xcore.gd", "out", {}, levels["xdut.xcore.gd"])
     parts.append(("out_d", np.hypot(own, bias), slews["out_d"], None))
 
     total, each = combine(parts)

@@ -421,7 +421,8 @@ C {lab_pin.sym} 1460 2130 0 1 {name=l305 lab=vdd}
 C {lab_pin.sym} 1420 2160 0 0 {name=l306 lab=n0}
 C {lab_pin.sym} 1460 2190 0 1 {name=l307 lab=b0}
 C {lab_pin.sym} 1460 2160 0 1 {name=l308 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 2160 0 0 {name=MNtap0 l=0.35u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sets the trip so both windows match} 1710 2090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 2160 0 0 {name=MNtap0 l=0.35u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 2130 0 1 {name=l309 lab=b0}
 C {lab_pin.sym} 1660 2160 0 0 {name=l310 lab=n0}
 C {lab_pin.sym} 1700 2190 0 1 {name=l311 lab=vss}
@@ -484,7 +485,7 @@ C {lab_pin.sym} 740 2610 0 1 {name=l355 lab=vdd}
 C {lab_pin.sym} 700 2640 0 0 {name=l356 lab=n1}
 C {lab_pin.sym} 740 2670 0 1 {name=l357 lab=b1}
 C {lab_pin.sym} 740 2640 0 1 {name=l358 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2640 0 0 {name=MNtap1 l=0.35u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2640 0 0 {name=MNtap1 l=0.35u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 2610 0 1 {name=l359 lab=b1}
 C {lab_pin.sym} 940 2640 0 0 {name=l360 lab=n1}
 C {lab_pin.sym} 980 2670 0 1 {name=l361 lab=vss}
@@ -547,7 +548,7 @@ C {lab_pin.sym} 20 3090 0 1 {name=l405 lab=vdd}
 C {lab_pin.sym} -20 3120 0 0 {name=l406 lab=n2}
 C {lab_pin.sym} 20 3150 0 1 {name=l407 lab=b2}
 C {lab_pin.sym} 20 3120 0 1 {name=l408 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 3120 0 0 {name=MNtap2 l=0.35u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 3120 0 0 {name=MNtap2 l=0.35u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 3090 0 1 {name=l409 lab=b2}
 C {lab_pin.sym} 220 3120 0 0 {name=l410 lab=n2}
 C {lab_pin.sym} 260 3150 0 1 {name=l411 lab=vss}
@@ -610,7 +611,7 @@ C {lab_pin.sym} 1220 3330 0 1 {name=l455 lab=vdd}
 C {lab_pin.sym} 1180 3360 0 0 {name=l456 lab=n3}
 C {lab_pin.sym} 1220 3390 0 1 {name=l457 lab=b3}
 C {lab_pin.sym} 1220 3360 0 1 {name=l458 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 3360 0 0 {name=MNtap3 l=0.35u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 3360 0 0 {name=MNtap3 l=0.35u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 3330 0 1 {name=l459 lab=b3}
 C {lab_pin.sym} 1420 3360 0 0 {name=l460 lab=n3}
 C {lab_pin.sym} 1460 3390 0 1 {name=l461 lab=vss}
@@ -673,7 +674,7 @@ C {lab_pin.sym} 500 3810 0 1 {name=l505 lab=vdd}
 C {lab_pin.sym} 460 3840 0 0 {name=l506 lab=n4}
 C {lab_pin.sym} 500 3870 0 1 {name=l507 lab=b4}
 C {lab_pin.sym} 500 3840 0 1 {name=l508 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 3840 0 0 {name=MNtap4 l=0.35u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 3840 0 0 {name=MNtap4 l=0.35u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 3810 0 1 {name=l509 lab=b4}
 C {lab_pin.sym} 700 3840 0 0 {name=l510 lab=n4}
 C {lab_pin.sym} 740 3870 0 1 {name=l511 lab=vss}
