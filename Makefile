@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CELLS := mintx_edge mintx_bias mintx_dline mintx_core mintx_outbias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist pulse blocks window ones crossings test check signoff clean
+.PHONY: all netlist layout layout-png pulse blocks window ones crossings test check signoff clean
 
 all: netlist
 
@@ -25,6 +25,22 @@ build/netlist/%.spice: xschem/%.sch xschem/*.sym
 	@! grep -i "not found\|error" $@.log
 
 build/netlist/mintx_core.spice: xschem/mintx_trigen.sch xschem/mintx_outstage.sch
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+# the drawn core, from the kit's device generators
+layout: build/layout/mintx_core.gds
+
+build/layout/mintx_core.gds: layout/mintx_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/mintx_core.log 2>&1
+	@grep "^DRC" build/layout/mintx_core.log
+	@test -s $@
+
+# KLayout's Python renders the committed picture
+layout-png: build/layout/mintx_core.gds
+	$(PYTHON_EXE) layout/render.py $< doc/mintx_core_layout.png
 
 # the whole generator at typical: the pulse bench, its figures, and a plot of pulse and spectrum
 pulse: netlist $(VENV)/ready

@@ -1,4 +1,5 @@
 mintx_core block bench
+.include $ROOT/build/netlist/mintx_outbias.spice
 
 .param tau=69p tedge=37p t0=20n nones=36
 .csparam tau={tau} t0={t0} nones={nones}

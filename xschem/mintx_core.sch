@@ -46,39 +46,3 @@ C {lab_pin.sym} 460 0 0 1 {name=l24 lab=gc}
 C {lab_pin.sym} 460 20 0 1 {name=l25 lab=gd}
 C {lab_pin.sym} 460 40 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 460 60 0 1 {name=l27 lab=vss}
-C {capa.sym} 0 300 0 0 {name=Cna m=1 value=2f}
-T {wire, 10 um} 20 290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 270 0 0 {name=l28 lab=na}
-C {lab_pin.sym} 0 330 0 0 {name=l29 lab=vss}
-C {capa.sym} 300 300 0 0 {name=Cnb m=1 value=2f}
-T {wire, 10 um} 320 290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 270 0 0 {name=l30 lab=nb}
-C {lab_pin.sym} 300 330 0 0 {name=l31 lab=vss}
-C {capa.sym} 600 300 0 0 {name=Cnc m=1 value=2f}
-T {wire, 10 um} 620 290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 270 0 0 {name=l32 lab=nc}
-C {lab_pin.sym} 600 330 0 0 {name=l33 lab=vss}
-C {capa.sym} 900 300 0 0 {name=Cnd m=1 value=2f}
-T {wire, 10 um} 920 290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 270 0 0 {name=l34 lab=nd}
-C {lab_pin.sym} 900 330 0 0 {name=l35 lab=vss}
-C {capa.sym} 1200 300 0 0 {name=Cga m=1 value=3f}
-T {wire, 20 um} 1220 290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 270 0 0 {name=l36 lab=ga}
-C {lab_pin.sym} 1200 330 0 0 {name=l37 lab=vss}
-C {capa.sym} 1500 300 0 0 {name=Cgb m=1 value=3f}
-T {wire, 20 um} 1520 290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1500 270 0 0 {name=l38 lab=gb}
-C {lab_pin.sym} 1500 330 0 0 {name=l39 lab=vss}
-C {capa.sym} 0 500 0 0 {name=Cgc m=1 value=3f}
-T {wire, 20 um} 20 490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 470 0 0 {name=l40 lab=gc}
-C {lab_pin.sym} 0 530 0 0 {name=l41 lab=vss}
-C {capa.sym} 300 500 0 0 {name=Cgd m=1 value=3f}
-T {wire, 20 um} 320 490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 470 0 0 {name=l42 lab=gd}
-C {lab_pin.sym} 300 530 0 0 {name=l43 lab=vss}
-C {capa.sym} 600 500 0 0 {name=Cout m=1 value=6f}
-T {wire, 40 um} 620 490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 470 0 0 {name=l44 lab=out}
-C {lab_pin.sym} 600 530 0 0 {name=l45 lab=vss}

@@ -40,14 +40,6 @@ C {lab_pin.sym} 880 100 0 0 {name=l13 lab=bn0x}
 C {lab_pin.sym} 920 70 0 1 {name=l14 lab=bn0y}
 C {lab_pin.sym} 920 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 920 100 0 1 {name=l16 lab=vss}
-C {capa.sym} 1200 100 0 0 {name=CAn0x m=1 value=1f}
-T {wire, 5 um} 1220 90 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 70 0 0 {name=l17 lab=bn0x}
-C {lab_pin.sym} 1200 130 0 0 {name=l18 lab=vss}
-C {capa.sym} 1500 100 0 0 {name=CAn0y m=1 value=1f}
-T {wire, 5 um} 1520 90 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1500 70 0 0 {name=l19 lab=bn0y}
-C {lab_pin.sym} 1500 130 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MAn1P1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l21 lab=bn1}
 C {lab_pin.sym} 20 270 0 1 {name=l22 lab=vdd}
@@ -68,14 +60,6 @@ C {lab_pin.sym} 880 300 0 0 {name=l33 lab=bn1x}
 C {lab_pin.sym} 920 270 0 1 {name=l34 lab=bn1y}
 C {lab_pin.sym} 920 330 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 920 300 0 1 {name=l36 lab=vss}
-C {capa.sym} 1200 300 0 0 {name=CAn1x m=1 value=1f}
-T {wire, 5 um} 1220 290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 270 0 0 {name=l37 lab=bn1x}
-C {lab_pin.sym} 1200 330 0 0 {name=l38 lab=vss}
-C {capa.sym} 1500 300 0 0 {name=CAn1y m=1 value=1f}
-T {wire, 5 um} 1520 290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1500 270 0 0 {name=l39 lab=bn1y}
-C {lab_pin.sym} 1500 330 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MAS1 l=0.13u w=2.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {opening input at the output} 40 530 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 600 0 0 {name=l41 lab=bn0y}
@@ -99,10 +83,6 @@ C {lab_pin.sym} 880 600 0 0 {name=l53 lab=bn1y}
 C {lab_pin.sym} 920 570 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} 920 630 0 1 {name=l55 lab=na}
 C {lab_pin.sym} 920 600 0 1 {name=l56 lab=vdd}
-C {capa.sym} 1200 600 0 0 {name=CAs m=1 value=1f}
-T {wire, 5 um} 1220 590 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 570 0 0 {name=l57 lab=as}
-C {lab_pin.sym} 1200 630 0 0 {name=l58 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MBp1P1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {every tap sees this pair alone} 40 830 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 900 0 0 {name=l59 lab=bp1}
@@ -125,14 +105,6 @@ C {lab_pin.sym} 880 900 0 0 {name=l71 lab=bp1x}
 C {lab_pin.sym} 920 870 0 1 {name=l72 lab=bp1y}
 C {lab_pin.sym} 920 930 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 920 900 0 1 {name=l74 lab=vss}
-C {capa.sym} 1200 900 0 0 {name=CBp1x m=1 value=1f}
-T {wire, 5 um} 1220 890 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 870 0 0 {name=l75 lab=bp1x}
-C {lab_pin.sym} 1200 930 0 0 {name=l76 lab=vss}
-C {capa.sym} 1500 900 0 0 {name=CBp1y m=1 value=1f}
-T {wire, 5 um} 1520 890 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1500 870 0 0 {name=l77 lab=bp1y}
-C {lab_pin.sym} 1500 930 0 0 {name=l78 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MBp2P1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1100 0 0 {name=l79 lab=bp2}
 C {lab_pin.sym} 20 1070 0 1 {name=l80 lab=vdd}
@@ -153,14 +125,6 @@ C {lab_pin.sym} 880 1100 0 0 {name=l91 lab=bp2x}
 C {lab_pin.sym} 920 1070 0 1 {name=l92 lab=bp2y}
 C {lab_pin.sym} 920 1130 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 920 1100 0 1 {name=l94 lab=vss}
-C {capa.sym} 1200 1100 0 0 {name=CBp2x m=1 value=1f}
-T {wire, 5 um} 1220 1090 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 1070 0 0 {name=l95 lab=bp2x}
-C {lab_pin.sym} 1200 1130 0 0 {name=l96 lab=vss}
-C {capa.sym} 1500 1100 0 0 {name=CBp2y m=1 value=1f}
-T {wire, 5 um} 1520 1090 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1500 1070 0 0 {name=l97 lab=bp2y}
-C {lab_pin.sym} 1500 1130 0 0 {name=l98 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MBS1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {opening input at the output} 40 1330 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 1400 0 0 {name=l99 lab=bp1y}
@@ -184,10 +148,6 @@ C {lab_pin.sym} 880 1400 0 0 {name=l111 lab=bp2y}
 C {lab_pin.sym} 920 1370 0 1 {name=l112 lab=nb}
 C {lab_pin.sym} 920 1430 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 920 1400 0 1 {name=l114 lab=vss}
-C {capa.sym} 1200 1400 0 0 {name=CBs m=1 value=1f}
-T {wire, 5 um} 1220 1390 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 1370 0 0 {name=l115 lab=bs}
-C {lab_pin.sym} 1200 1430 0 0 {name=l116 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=MCn2P1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {every tap sees this pair alone} 40 1630 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 1700 0 0 {name=l117 lab=bn2}
@@ -210,14 +170,6 @@ C {lab_pin.sym} 880 1700 0 0 {name=l129 lab=bn2x}
 C {lab_pin.sym} 920 1670 0 1 {name=l130 lab=bn2y}
 C {lab_pin.sym} 920 1730 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 920 1700 0 1 {name=l132 lab=vss}
-C {capa.sym} 1200 1700 0 0 {name=CCn2x m=1 value=1f}
-T {wire, 5 um} 1220 1690 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 1670 0 0 {name=l133 lab=bn2x}
-C {lab_pin.sym} 1200 1730 0 0 {name=l134 lab=vss}
-C {capa.sym} 1500 1700 0 0 {name=CCn2y m=1 value=1f}
-T {wire, 5 um} 1520 1690 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1500 1670 0 0 {name=l135 lab=bn2y}
-C {lab_pin.sym} 1500 1730 0 0 {name=l136 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=MCn3P1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1900 0 0 {name=l137 lab=bn3}
 C {lab_pin.sym} 20 1870 0 1 {name=l138 lab=vdd}
@@ -238,14 +190,6 @@ C {lab_pin.sym} 880 1900 0 0 {name=l149 lab=bn3x}
 C {lab_pin.sym} 920 1870 0 1 {name=l150 lab=bn3y}
 C {lab_pin.sym} 920 1930 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 920 1900 0 1 {name=l152 lab=vss}
-C {capa.sym} 1200 1900 0 0 {name=CCn3x m=1 value=1f}
-T {wire, 5 um} 1220 1890 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 1870 0 0 {name=l153 lab=bn3x}
-C {lab_pin.sym} 1200 1930 0 0 {name=l154 lab=vss}
-C {capa.sym} 1500 1900 0 0 {name=CCn3y m=1 value=1f}
-T {wire, 5 um} 1520 1890 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1500 1870 0 0 {name=l155 lab=bn3y}
-C {lab_pin.sym} 1500 1930 0 0 {name=l156 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=MCS1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {opening input at the output} 40 2130 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 2200 0 0 {name=l157 lab=bn2y}
@@ -269,10 +213,6 @@ C {lab_pin.sym} 880 2200 0 0 {name=l169 lab=bn3y}
 C {lab_pin.sym} 920 2170 0 1 {name=l170 lab=vdd}
 C {lab_pin.sym} 920 2230 0 1 {name=l171 lab=nc}
 C {lab_pin.sym} 920 2200 0 1 {name=l172 lab=vdd}
-C {capa.sym} 1200 2200 0 0 {name=CCs m=1 value=1f}
-T {wire, 5 um} 1220 2190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 2170 0 0 {name=l173 lab=cs}
-C {lab_pin.sym} 1200 2230 0 0 {name=l174 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2500 0 0 {name=MDp3P1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {every tap sees this pair alone} 40 2430 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 2500 0 0 {name=l175 lab=bp3}
@@ -295,14 +235,6 @@ C {lab_pin.sym} 880 2500 0 0 {name=l187 lab=bp3x}
 C {lab_pin.sym} 920 2470 0 1 {name=l188 lab=bp3y}
 C {lab_pin.sym} 920 2530 0 1 {name=l189 lab=vss}
 C {lab_pin.sym} 920 2500 0 1 {name=l190 lab=vss}
-C {capa.sym} 1200 2500 0 0 {name=CDp3x m=1 value=1f}
-T {wire, 5 um} 1220 2490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 2470 0 0 {name=l191 lab=bp3x}
-C {lab_pin.sym} 1200 2530 0 0 {name=l192 lab=vss}
-C {capa.sym} 1500 2500 0 0 {name=CDp3y m=1 value=1f}
-T {wire, 5 um} 1520 2490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1500 2470 0 0 {name=l193 lab=bp3y}
-C {lab_pin.sym} 1500 2530 0 0 {name=l194 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MDp4P1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 2700 0 0 {name=l195 lab=bp4}
 C {lab_pin.sym} 20 2670 0 1 {name=l196 lab=vdd}
@@ -323,14 +255,6 @@ C {lab_pin.sym} 880 2700 0 0 {name=l207 lab=bp4x}
 C {lab_pin.sym} 920 2670 0 1 {name=l208 lab=bp4y}
 C {lab_pin.sym} 920 2730 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 920 2700 0 1 {name=l210 lab=vss}
-C {capa.sym} 1200 2700 0 0 {name=CDp4x m=1 value=1f}
-T {wire, 5 um} 1220 2690 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 2670 0 0 {name=l211 lab=bp4x}
-C {lab_pin.sym} 1200 2730 0 0 {name=l212 lab=vss}
-C {capa.sym} 1500 2700 0 0 {name=CDp4y m=1 value=1f}
-T {wire, 5 um} 1520 2690 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1500 2670 0 0 {name=l213 lab=bp4y}
-C {lab_pin.sym} 1500 2730 0 0 {name=l214 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=MDS1 l=0.13u w=7.8u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {opening input at the output} 40 2930 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 3000 0 0 {name=l215 lab=bp3y}
@@ -342,7 +266,7 @@ C {lab_pin.sym} 280 3000 0 0 {name=l219 lab=bp4y}
 C {lab_pin.sym} 320 2970 0 1 {name=l220 lab=vdd}
 C {lab_pin.sym} 320 3030 0 1 {name=l221 lab=ds}
 C {lab_pin.sym} 320 3000 0 1 {name=l222 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3000 0 0 {name=MDH l=0.13u w=0.325u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3000 0 0 {name=MDH l=0.13u w=0.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {holds idle, small to keep its kick off the ramp} 640 2930 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 3000 0 0 {name=l223 lab=bp3y}
 C {lab_pin.sym} 620 2970 0 1 {name=l224 lab=nd}
@@ -354,7 +278,3 @@ C {lab_pin.sym} 880 3000 0 0 {name=l227 lab=bp4y}
 C {lab_pin.sym} 920 2970 0 1 {name=l228 lab=nd}
 C {lab_pin.sym} 920 3030 0 1 {name=l229 lab=vss}
 C {lab_pin.sym} 920 3000 0 1 {name=l230 lab=vss}
-C {capa.sym} 1200 3000 0 0 {name=CDs m=1 value=1f}
-T {wire, 5 um} 1220 2990 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 2970 0 0 {name=l231 lab=ds}
-C {lab_pin.sym} 1200 3030 0 0 {name=l232 lab=vss}
