@@ -435,8 +435,12 @@ proc lobe_columns {lobe} {
     }
     lappend columns [list ${t1}x M${lobe}1P2 [list vdd ${t1}y] M${lobe}1N2 [list vss ${t1}y]]
     lappend columns [list $t1 M${lobe}1P1 [list vdd ${t1}x] M${lobe}1N1 [list vss ${t1}x]]
+    # the series node of a NAND sits next to its NMOS, that of a NOR next to its PMOS
     set lower [string tolower $lobe]
     set tracks [list [list ${t0}x ${t1}y] [list ${t0}y ${t1}x] [list n$lower] [list ${lower}s]]
+    if {$lobe in {B D}} {
+        set tracks [list [list ${lower}s] [list ${t0}x ${t1}y] [list ${t0}y ${t1}x] [list n$lower]]
+    }
     return [list $columns $tracks n$lower]
 }
 
