@@ -51,19 +51,19 @@ C {lab_pin.sym} 1700 -30 0 1 {name=l25 lab=sp1}
 C {lab_pin.sym} 1660 0 0 0 {name=l26 lab=gcp}
 C {lab_pin.sym} 1700 30 0 1 {name=l27 lab=gmp}
 C {lab_pin.sym} 1700 0 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MPmain_n l=4u w=96u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {384 um2, the pair sets tauP - tauN} 30 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MPmain_n l=4u w=110u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {440 um2, the pair sets tauP - tauN} 30 170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 210 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} -20 240 0 0 {name=l30 lab=gmp}
 C {lab_pin.sym} 20 270 0 1 {name=l31 lab=sp_n}
 C {lab_pin.sym} 20 240 0 1 {name=l32 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 240 0 0 {name=MPcas_n l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {50 uA, 0.35 V compliance at 1.08 V} 270 170 0 0 0.2 0.2 {}
+T {57 uA, 0.35 V compliance at 1.08 V} 270 170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 210 0 1 {name=l33 lab=sp_n}
 C {lab_pin.sym} 220 240 0 0 {name=l34 lab=gcp}
 C {lab_pin.sym} 260 270 0 1 {name=l35 lab=iref_n}
 C {lab_pin.sym} 260 240 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 240 0 0 {name=MPmain_p l=4u w=96u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 240 0 0 {name=MPmain_p l=4u w=110u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 210 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 460 240 0 0 {name=l38 lab=gmp}
 C {lab_pin.sym} 500 270 0 1 {name=l39 lab=sp_p}
