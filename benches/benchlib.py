@@ -35,6 +35,15 @@ def trim_codes():
         sys.exit(f"spice/trim.spice has no code {missing}")
 
 
+def skew_window():
+    """The typical corner's stage-delay window less one LSB, from spice/trim.spice, in seconds."""
+    found = dict(re.findall(r"\b(skew_tau_(?:lo|hi))=([0-9.]+)", (ROOT / "spice/trim.spice").read_text()))
+    try:
+        return float(found["skew_tau_lo"]) * 1e-12, float(found["skew_tau_hi"]) * 1e-12
+    except KeyError as missing:
+        sys.exit(f"spice/trim.spice has no {missing}")
+
+
 def deck(title, body):
     header, netlist, _ = environment()
     return f"{title}\n.include {header}\n.include {netlist}\n{body}\n.end\n"

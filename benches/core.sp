@@ -1,7 +1,9 @@
 mintx_core block bench
 .include $ROOT/build/netlist/mintx_outbias.spice
+.include $ROOT/spice/trim.spice
 
-.param tau=69p tedge=37p t0=20n nones=36
+* taps one trimmed stage delay of the corner apart
+.param tau={corner_id == 1 ? tau_slow : corner_id == 2 ? tau_fast : tau_tt} tedge=37p t0=20n nones=36
 .csparam tau={tau} t0={t0} nones={nones}
 
 vsup vsrc 0 {vdd}

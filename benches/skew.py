@@ -4,7 +4,7 @@ import os
 import resource
 import sys
 
-from benches.benchlib import deck, environment, fixture, ngspice, trim_codes
+from benches.benchlib import deck, environment, fixture, ngspice, skew_window, trim_codes
 from mintx.skew import best_pair, skew
 from mintx.waveform import crossing, read_wrdata, tip_time
 
@@ -62,7 +62,8 @@ def main():
 
     taus_n = [tips[code]["tau_n"] for code in codes]
     taus_p = [tips[code]["tau_p"] for code in codes]
-    code_n, code_p = best_pair(times_n, times_p, taus_n, taus_p)[:2]
+    tau_lo, tau_hi = skew_window()
+    code_n, code_p = best_pair(times_n, times_p, taus_n, taus_p, tau_lo, tau_hi)[:2]
 
     # The confirming run repeats one diagonal run first: with the same seed the mismatch draw is the
     # same and the repeat matches to the femtosecond. The best pair then differs from its diagonal

@@ -18,6 +18,8 @@ def pulse_limits(limits_file):
 
 
 def passes(figures, limits):
+    if figures is None:
+        return False
     for name, (low, high) in limits.items():
         if name not in figures:
             raise ValueError(f"figure {name} is missing")
@@ -27,7 +29,12 @@ def passes(figures, limits):
 
 
 def _edge(tau_in, figures_in, tau_out, figures_out, limits):
-    """Interpolated stage delay, between a passing and a failing code, where the first row fails."""
+    """Interpolated stage delay, between a passing and a failing code, where the first row fails.
+
+    A failing code whose pulse gave no figures bounds the window at the passing code.
+    """
+    if figures_out is None:
+        return tau_in
     fraction = 1.0
     for name, (low, high) in limits.items():
         inside, outside = figures_in[name], figures_out[name]
@@ -93,6 +100,19 @@ def sweep(runs, bench, corner):
     return rows
 
 
+def pulse_sweep(runs, corner):
+    """The pulse bench's figures by code; None where the post script found no pulse to measure."""
+    rows = []
+    for code, row in enumerate(sweep(runs, "pulse", corner)):
+        folder = Path(runs) / "spec" / "pulse" / f"{corner}_code_at_{code}.0"
+        post = folder / "post.log"
+        if not row.get("vpp_mv") and post.is_file() and "lobes" in post.read_text():
+            rows.append(None)
+        else:
+            rows.append(row)
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mintx.window", description=__doc__)
     parser.add_argument("runs", type=Path, help="output folder of signoff sim over dline and pulse with --at code_at")
@@ -106,18 +126,25 @@ def main(argv=None):
     try:
         for corner in args.corners.split(","):
             lines_at = sweep(args.runs, "dline", corner)
-            pulses = sweep(args.runs, "pulse", corner)
+            pulses = pulse_sweep(args.runs, corner)
             taus = [(row["tau_n_ps"] + row["tau_p_ps"]) / 2 for row in lines_at]
             low, high, closed_low, closed_high = window(taus, pulses, limits)
             inner_low, inner_high = shrink(low, high, taus)
-            centre = (inner_low + inner_high) / 2
+            # where the LSB exceeds half the window, nothing is left of it and its own centre is taken
+            centre = (inner_low + inner_high) / 2 if inner_low < inner_high else (low + high) / 2
             best = min(CODES, key=lambda code: abs(taus[code] - centre))
             lines.append((corner, taus, pulses, low, high, closed_low, closed_high, inner_low, inner_high, best))
     except (ValueError, KeyError) as err:
         sys.exit(f"window: {err}")
     args.output.write_text(report(lines))
-    for corner, *_, inner_low, inner_high, best in lines:
-        print(f"{corner}: window less one LSB {inner_low:.2f} to {inner_high:.2f} ps, nearest code {best}")
+    for corner, _, _, low, high, _, _, inner_low, inner_high, best in lines:
+        print(f"{corner}: window {low:.2f} to {high:.2f} ps, {less(inner_low, inner_high)}, nearest code {best}")
+
+
+def less(inner_low, inner_high):
+    if inner_low < inner_high:
+        return f"less one LSB {inner_low:.2f} to {inner_high:.2f} ps"
+    return "empty less one LSB"
 
 
 def report(lines):
@@ -132,11 +159,15 @@ def report(lines):
                 "     - low band (dB)", "     - ringing (%)"]
         for code in CODES:
             row = pulses[code]
+            if row is None:
+                out += [f"   * - {code:03b}", f"     - {taus[code]:.2f}", "     - no pulse of four lobes", "     -",
+                        "     -", "     -", "     -"]
+                continue
             out += [f"   * - {code:03b}", f"     - {taus[code]:.2f}", f"     - {row['vpp_mv']:.0f}",
                     f"     - {row['f10_lo_ghz']:.2f}", f"     - {row['f10_hi_ghz']:.2f}",
                     f"     - {row['lf_reject_db']:.1f}", f"     - {row['ring_pct']:.2f}"]
         out += ["", f"Window {low:.2f} ({'closed' if closed_low else 'open'}) to {high:.2f} ps "
-                    f"({'closed' if closed_high else 'open'}), less one LSB {inner_low:.2f} to {inner_high:.2f} ps. "
+                    f"({'closed' if closed_high else 'open'}), {less(inner_low, inner_high)}. "
                     f"Code {best:03b} is nearest its centre.", ""]
     return "\n".join(out)
 

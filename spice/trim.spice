@@ -1,8 +1,16 @@
-* trim codes by corner (corner_id 0 tt, 1 slow, 2 fast)
-* a larger code gives more starving current and a shorter stage delay
-.param code_n_tt=3 code_p_tt=3
+* trim codes by corner (corner_id 0 tt, 1 slow, 2 fast), each nearest the centre of its corner's
+* stage-delay window in doc/tau_window.rst; a larger code gives more starving current and a shorter
+* stage delay
+.param code_n_tt=2 code_p_tt=2
 .param code_n_slow=6 code_p_slow=6
-.param code_n_fast=2 code_p_fast=2
+.param code_n_fast=1 code_p_fast=1
+
+* stage delay at each corner's code, from the same sweep; the core bench spaces its taps by it
+.param tau_tt=68.7p tau_slow=68.5p tau_fast=71.6p
+
+* The LSB exceeds half the window, so the window less one LSB is empty, and the skew search keeps
+* the pairs whose stage delays (ps) lie inside the typical corner's window itself.
+.param skew_tau_lo=62.46 skew_tau_hi=76.88
 
 * a sweep sets code_at to run both lines at one code
 .param code_at=-1

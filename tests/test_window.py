@@ -69,3 +69,12 @@ def test_nothing_passing_fails():
 def test_missing_run_fails(tmp_path):
     with pytest.raises(ValueError, match="missing"):
         sweep(tmp_path, "pulse", "tt")
+
+
+def test_code_without_a_pulse_fails_and_bounds_the_window():
+    rows = [figures(tau) for tau in TAUS]
+    rows[0] = None
+    rows[1]["lf_reject_db"] = 13.0
+    low, high, _, closed_high = window(TAUS, rows, LIMITS)
+    assert high == 76.0
+    assert closed_high
