@@ -79,9 +79,12 @@ wrdata edges.txt {probes}
         slews[name] = found[1]
 
     # lobe D's trailing half-peak on the load sets the output device's point and slew, and the
-    # coupling network's: the NOR output and the output gate are taken at that instant
+    # coupling network's: the NOR output and the output gate are taken at that instant. Lobe D is
+    # the load's low point nearest the peak of gd, because lobe B is the deeper one.
     load = wave["out_load"] - wave["out_load"][t < 20e-9].mean()
-    tip = int(np.argmin(np.where(t > 20e-9, load, np.inf)))
+    gate_peak = t[int(np.argmax(np.where(t > 20e-9, wave["xdut.xcore.gd"], -np.inf)))]
+    near = (t > gate_peak - 50e-12) & (t < gate_peak + 100e-12)
+    tip = int(np.argmin(np.where(near, load, np.inf)))
     found = crossing(t[tip:], load[tip:], load[tip] / 2, 1, t[tip])
     if found is None:
         sys.exit("lobe D has no trailing half-peak on the load")
