@@ -53,14 +53,16 @@ blocks: netlist $(VENV)/ready
 	signoff sim signoff/mintx.toml dline --corner tt
 	signoff sim signoff/mintx.toml core --corner tt
 
-# the stage-delay window of each corner from a sweep of the trim code, both lines at one code
+# the stage-delay window of each corner from a sweep of the trim code, both lines at one code.
+# Codes outside the window miss rows, so the sweep's exit status is left to mintx.window.
 window: netlist $(VENV)/ready
-	signoff sim signoff/mintx.toml dline pulse --corner tt,slow,fast --at code_at=0,1,2,3,4,5,6,7 -j 8 --out build/window
+	-signoff sim signoff/mintx.toml dline pulse --corner tt,slow,fast --at code_at=0,1,2,3,4,5,6,7 -j 8 --out build/window
 	python3 -m mintx.window build/window doc/tau_window.rst
 
-# the core's mean current into out in a long run of ones, which the pulse_ones bench feeds as DC
+# the core's mean current into out in a long run of ones, which the pulse_ones bench feeds as DC.
+# A missed row of the core bench must not stop the file; benches/ones.py fails on a missing figure.
 ones: netlist $(VENV)/ready
-	signoff sim signoff/mintx.toml core --corner tt,slow,fast -j 3 --out build/ones
+	-signoff sim signoff/mintx.toml core --corner tt,slow,fast -j 3 --out build/ones
 	python3 -m benches.ones build/ones/spec/core spice/ones.spice
 
 # dline, core and pulse at the crossings of the supply, temperature and passive ranges
@@ -73,7 +75,7 @@ test: $(VENV)/ready
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # every configuration whole; OPEN (all misses listed as pending) exits 0, FAIL and ERROR do not
-signoff: netlist $(VENV)/ready
+signoff: netlist layout $(VENV)/ready
 	@echo "pending rows (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
