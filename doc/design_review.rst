@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and by arithmetic on ideal waveforms. A second reading of the plan and the specification later added R1 and R2. Each case below gives the failing case found, its severity, the fix now in the design, and the bench or test of this project that covers it. "Not yet" names the part still to be built, which also stands in ``signoff/pending``. Figures in the failing cases are the reviewers' arithmetic on ideal waveforms, not simulations. Figures in the last column are from the sign-off run quoted in the README.
+The plan was reviewed before any circuit existed, by reading and by arithmetic on ideal waveforms. A second reading of the plan and the specification later added R1 and R2. The first transistor-level cut was then read from its netlists and from its pulse, dline and core benches at tt, slow and fast, and the plan was changed. R3 to R13 are the failing cases of that reading. Each case below gives the failing case found, its severity, the fix now in the design, and the bench or test of this project that covers it. "Not yet" names the part still to be built, which also stands in ``signoff/pending``. Figures in the failing cases of DR1 to R2 are the reviewers' arithmetic on ideal waveforms, not simulations, and those of R3 to R13 are schematic runs of the first cut. Figures in the last column are from the sign-off run quoted in the README.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before any circuit existed, by reading and by arithmetic o
      - A model taking lobe widths at the output-stage gates put its spectral peak 7 to 14% below the transistors'.
      - high
      - The model is to take each lobe's delay, half-width and amplitude from the output device's current into the real load.
-     - Not yet: the model bench (``mintx:spec:model_agreement``).
+     - Not yet: the model bench (``mintx:spec:model_agreement`` in the pending list).
    * - DR4 spectrum-box
      - Ranges that passed each spectrum row alone failed them together (74 ps with outer/inner 0.4, or 64 ps with narrow lobes).
      - high
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit existed, by reading and by arithmetic o
      - 3 mA into 50 ohm beside the feed gave 240 to 258 mV at typical and about 160 mV at slow.
      - high
      - Inner output devices sized for about 3.8 mA and outer for about 2 mA against about 235 fF at the port.
-     - ``pulse`` bench ``vpp_mv`` at typical; slow and the crossings not yet.
+     - ``amplitude`` at every corner on the whole circuit with the extracted core, and the crossings (``doc/crossings.rst``).
    * - DR6 extra-pulses
      - A falling-edge lobe late in a one's bit went uncounted by a judge that only looked for the expected pulse.
      - medium
@@ -45,13 +45,13 @@ The plan was reviewed before any circuit existed, by reading and by arithmetic o
    * - DR7 trim-reach
      - With a fixed bench current the stage delay followed the supply by -14% and +14% at the slow and fast corners, beyond the reach of a 3-bit trim.
      - medium
-     - About half of each line's reference current comes from vdd through rsil, so the line current follows the supply.
-     - ``benches/dline.sp`` at codes 000, typical and 111; slow and fast codes not yet chosen.
+     - Superseded by R4: the supply leg anti-tracked and was removed. Each corner has its own code.
+     - ``dline`` bench at codes 000, the corner's and 111 at every corner.
    * - DR8 skew-steps
      - With equal LSBs one code step moves the skew by 4 to 6 ps, so residuals split near +/-3 ps.
      - medium
-     - Open: both lines are one cell with one LSB, so the vernier of unequal LSBs is not built. The skew bench reports the residual.
-     - ``skew`` bench (30 samples: sigma 1.94 ps, 3 sigma 5.8 ps, over the row); the vernier is not yet built.
+     - Superseded by R10 and R11: skew is held by matching, and the LSB (about 11% of the stage delay) is far too coarse to trim it, so no vernier is built.
+     - ``skew`` bench, 30 samples.
    * - DR9 search-time
      - An 8 by 8 code search on 30 samples is 1,920 transients.
      - medium
@@ -60,7 +60,7 @@ The plan was reviewed before any circuit existed, by reading and by arithmetic o
    * - DR10 jitter
      - Bias nodes of gate capacitance only, with noise common to all stages, gave 0.4 to 0.55 ps.
      - medium
-     - cap_cmim of at least 2 pF on each line's bias nodes, starved nodes of 30 to 40 fF. Data starts 20 ns into every run.
+     - cap_cmim of 2 pF on each line's bias nodes, and starved nodes loaded by wide switches and tap buffers, with several times the first cut's current. Data starts 20 ns into every run.
      - ``jitter`` bench with its parts.
    * - DR11 prbs-record
      - A 1024-bit record is not a whole PRBS-10 period, so its highest 1 MHz bin reads about 5 dB over the mean PSD.
@@ -70,10 +70,66 @@ The plan was reviewed before any circuit existed, by reading and by arithmetic o
    * - R1 skew-band
      - The smallest skew of all 64 pairs can sit at a pair with both lines near 61 ps, where the pulse leaves its band while the skew row passes.
      - medium
-     - The search keeps only pairs whose line delays, taken from each line's taps b0 and b4, both lie within 67 to 71 ps. Smaller LSBs to suit the shorter reach are not built yet.
+     - The search keeps only pairs whose line delays, taken from each line's taps b0 and b4, both lie inside the typical corner's stage-delay window (``skew_tau_lo`` and ``skew_tau_hi`` in ``spice/trim.spice``, from ``make window``).
      - Pair-search tests (a smaller skew outside the window is not chosen, the lines' own delays bound the search) and the ``skew`` bench.
    * - R2 dc-shift
      - Unequal push and pull charge in long runs of ones shifts the AC-coupled port away from mid-supply through the bias network, and no bench runs long enough to show it.
      - medium
      - Push and pull charge are balanced by sizing, and the divider resistance is kept low.
-     - Not yet: a corner run with the port preset to its settled all-ones level (``dc_shift`` in the pending list).
+     - ``pulse_ones`` bench and its ``ones_*`` rows at every corner (see R6).
+   * - R3 slow-lobes
+     - The core alone gave 37 mV at slow (272 mV at tt), because the rail-to-rail gate triangles stopped just past threshold. The whole circuit gave 147 mV at slow.
+     - high
+     - Each output gate is coupled to its NAND or NOR through cap_cmim and held near threshold by a diode-connected replica finger of its device, isolated from the gate by a long-channel device. The tap inverters stay, because without them the coupled swing at slow was too small.
+     - ``core_amplitude`` on the extracted core at every corner (the core's own configuration), and ``amplitude`` and ``function`` on the whole circuit at every corner with each corner's code.
+   * - R4 rsil-leg
+     - The rsil leg from vdd anti-tracked, so the untrimmed stage delay moved +42% and -21% at slow and fast and both corners ran at the typical code.
+     - high
+     - Legs removed. The trim's LSB is about 11% of the stage delay, and each corner has its own code in ``spice/trim.spice``.
+     - ``dline`` bench at codes 000, the corner's and 111 at every corner, and the spectrum rows at slow and fast.
+   * - R5 line-reference
+     - The line reference diode, the vbp mirror and the bias outputs were a few um2 each, for an untrimmed skew of +/-35 ps at 3 sigma.
+     - high
+     - The bias outputs that feed the two lines are 416 um2 each, and each line's reference diode and vbp mirror are stacks of sixteen 18.4/0.5 um devices.
+     - ``skew`` bench, 30 samples, with ``skew_untrimmed`` reported.
+   * - R6 net-charge
+     - The core's pulse carried 41% net charge at tt, which a run of ones drives through the feed and divider and which moves out by 0.2 to 0.35 V.
+     - high
+     - Push and pull are sized by unit count for equal charge, and their idle currents are equal by the replica ratios. The ``pulse_ones`` bench feeds the core's mean current in a run of ones as DC, so out and vmid sit at their settled levels.
+     - ``net_charge`` row on the core bench, and the ``ones_*`` rows on the ``pulse_ones`` bench, at every corner.
+   * - R7 jitter-path
+     - Eleven stages of 0.12 to 0.22 ps gave 0.60 ps at tt and 0.77 ps at slow.
+     - medium
+     - Line stages with several times the first cut's current and capacitance, and an edge conditioner four times larger. The two tap inverters stay (see R3).
+     - ``jitter`` bench at every corner, with each stage's part printed.
+   * - R8 rail-droop
+     - A shared rail for the NAND pull-ups would have supplied every push gate's charge and moved the idle current with the data.
+     - high
+     - No shared rail. Each gate's charge comes from its NAND or NOR through the coupling capacitor, and the replica only sets the gate's mean level.
+     - ``core`` bench: each gate's level and out at the end of a run of 36 ones, at every corner.
+   * - R9 release-drive
+     - Pull-ups fed from a shared rail would release a gate in nanoseconds at slow.
+     - high
+     - The NAND and NOR drive each gate rail to rail on both edges.
+     - ``core`` bench release times at every corner, and ``ringing`` and ``function`` at slow.
+   * - R10 skew-weights
+     - Skew taken from the data edge weighs a line-common error by 3.5 and a per-stage error by 2.5, for about 4.2 ps of sigma at the old budget.
+     - high
+     - Device areas set from the rebuilt budget (R5), and the search keeps only pairs inside the typical corner's stage-delay window.
+     - ``skew`` bench, 30 samples, and the pair-search tests.
+   * - R11 trim-reach
+     - The untrimmed slow-to-fast ratio (1.65) exceeded a 3-bit reach of about 1.36.
+     - high
+     - Strongly inverted 0.5 um starving devices, short wide switches, no cap_cmim on the starved nodes, and an LSB near 11%.
+     - ``dline`` bench at codes 000, the corner's and 111 at every corner, the window sweep (``make window``, ``doc/tau_window.rst``) and the crossings (``make crossings``, ``doc/crossings.rst``).
+   * - R12 jitter-energy
+     - Halving the jitter needs about twice the current and capacitance on every stage, some 3 pJ more.
+     - medium
+     - Energy recorded against the 8 pJ row, and the 4 pJ stretch row reported.
+     - ``jitter`` bench parts and the ``energy`` row.
+   * - R13 divider-energy
+     - The 6.1 kohm divider draws 0.2 mA, 0.24 pJ a pulse.
+     - low
+     - Budgeted.
+     - ``energy`` row.
+

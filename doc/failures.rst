@@ -10,10 +10,10 @@ Skewed inverter chain lost the pulse at the slow corner
    An earlier generator (a NAND followed by four skewed inverters) reached 321 mV at tt but gave no pulse at ss, 1.08 V, -40 C. It was dropped for the structure above.
 
 Pulse far too small at the slow corner
-   With the present generator the slow corner gives 31 mV against the 200 mV row, because the gate triangles reach only 0.47 V (NAND) and 0.72 V (NOR) and the output devices barely turn on. Three times the gate drive gave 38 mV; longer tap chains gave 78 mV at 2.8 pJ in the generator and lobes of 0.94 of the stage delay at tt. This is open, and ``function`` and the spectrum and amplitude rows at slow stay pending.
+   With rail-to-rail gates directly on the output devices the slow corner gave 31 mV against the 200 mV row, because the gate triangles reached only 0.47 V (NAND) and 0.72 V (NOR) and the output devices barely turned on. Three times the gate drive gave 38 mV, and longer tap chains 78 mV at 2.8 pJ in the generator. Each output gate is now coupled to its NAND or NOR through cap_cmim and held near threshold by a replica finger, so the triangle adds overdrive only. The core bench then gave 433, 289 and 503 mV at tt, slow and fast.
 
 Supply leg widens the delay spread instead of narrowing it
-   About half of each line's reference comes from vdd through rsil, on the assumption that the stage delay follows vdd over the starving current. It does not: the delay follows the switching threshold over the current, and it falls with rising vdd even at a fixed current (76.0, 66.7 and 61.2 ps at 1.08, 1.2 and 1.32 V). With the leg the untrimmed delay moved +44% at slow and -22% at fast against a trim reach of about 10%. This is open, and the slow and fast codes still stand at the typical one.
+   About half of each line's reference comes from vdd through rsil, on the assumption that the stage delay follows vdd over the starving current. It does not: the delay follows the switching threshold over the current, and it falls with rising vdd even at a fixed current (76.0, 66.7 and 61.2 ps at 1.08, 1.2 and 1.32 V). With the leg the untrimmed delay moved +44% at slow and -22% at fast against a trim reach of about 10%. The legs were removed, and the trim's LSB was raised to about 11% of the stage delay so that each corner has its own code.
 
 Starving switches limited the current
    With switches of 2 um (NMOS) and 4 um (PMOS) the stage delay was 125 ps, set by the switches rather than the starving devices. They are now 4 um and 8 um.
@@ -41,3 +41,42 @@ Typical code at the slow end of the trim
 
 Jitter operating point did not converge
    With a stage's input held at its switching point, the stages after it were also near their thresholds, and the operating point of the whole chain failed to converge. The output of the next stage (and of the tap buffer on the same node) is now held at the level it has before the edge reaches it.
+
+Replica diode on the coupled gate pinned the average current
+   With the diode-connected replica directly on the output gate, the coupling capacitor carries no DC, so over a run of ones the replica's mean current stays at its mirror current and the output device's mean current at its finger count times that. A lobe of several femtocoulombs a bit exceeds it, and the gate drifts off. At tt the pulse fell from 210 mV (isolated) to 102 mV after 36 ones, with ga moving from 0.756 V to 1.10 V. A long-channel device now isolates each replica from its gate, with a cap_cmim holding the replica node, so the replica sets the gate's mean voltage instead. The gates then move by 15 to 30 mV over a run of ones and the pulse holds (430 mV at the end of 36 ones at tt). An rsil resistor would have served, but tens of kilohms of rsil are millimetres long.
+
+Taps straight onto the window gates gave too little swing at slow
+   With the NAND and NOR inputs on the taps, the tap edges slowed to about 100 ps under the gate load and the NAND output swung about 0.5 V at slow, for 99 to 152 mV over every sizing tried. The two inverters between each tap and its gate stay, which gave 266 to 293 mV at slow.
+
+Closing input at the output of the stack
+   Putting the input that ends the window at the output side of the NAND or NOR stack precharged the stack's inner node and gave 61 to 79 mV at slow. The input that opens the window is at the output, and a small hold device on it keeps its Miller kick off the ramp, which raised slow from 191 mV to 266 mV.
+
+Wider second inverter on the NAND paths
+   A 4/8 um second inverter on the NAND paths moved the skew at equal codes to -11.5 ps at tt and -17.9 ps at slow and cut slow to 263 mV. The NAND paths keep 3/6 um (scaled with the gate for lobe A), and a 3/6 um second inverter on the NOR paths brought the skew at tt from -4.5 ps to -0.9 ps.
+
+Long reference diodes did not track short starving devices
+   A long line reference diode (62.4/15 um) mirrored into 0.5 um starving devices gave a mirror ratio of 0.66 at slow and 1.20 at fast, and a slow-to-fast delay ratio of 2.5. The reference diode and its mirror are now stacks of sixteen devices of the starving devices' own length (0.5 um), which match a single short diode within 1%. Weakly inverted starving devices (168/0.5 um) gave a ratio of 1.92 and 1 um starving devices 1.56, so the starving devices stay strongly inverted at 0.5 um.
+
+Bias block out of headroom at slow
+   The NMOS cascode that feeds the PMOS reference had only 0.2 V at slow, so the line current fell to 43.8 uA against 48.4 uA at tt. Doubling the PMOS reference and widening the cascodes brought it to 48.3 uA. The iq_n sink first gave 3.16 uA, because its reference was drawn in fingers of another width, and gives 3.97 uA with fingers of equal width.
+
+Long tap buffers added jitter
+   Tap buffers of 3.2/0.65 um and 5/0.42 um, sized for matching, made tap4's jitter part 0.342 ps and the total 0.631 ps. Shorter, wider tap buffers brought them to 0.133 ps and 0.505 ps.
+
+Tap buffer trip point alternated the windows
+   With a 6/0.35 um tap pull-down, the tap buffers switched well below mid-supply on the slow starved ramps, so a tap's rising output came 19 ps later than its falling one. The windows of line N came to 52 ps and those of line P to 89 ps, and the whole circuit's spectrum was 0.7 dB down at 3.1 GHz. A 3.5/0.35 um pull-down brought the windows to 64.8 and 64.6 ps at tt, 64.3 and 63.2 ps at fast and 75.2 and 68.7 ps at slow.
+
+Jitter bench took lobe B for lobe D
+   The jitter bench placed the output stage's operating point at the deepest negative lobe on the load, which is lobe B, not lobe D. With coupled gates this put the coupling network's part at an instant where gd sits idle and flat, and the part came to 0.88 ps at tt. Lobe D is now the load's low point nearest the peak of gd, and the part is 0.014 ps.
+
+Edge conditioner dominated the jitter at slow
+   The two edge inverters (2/1 um and 6/3 um) drive both lines' first switches, and at slow they gave 0.234 ps and 0.249 ps of the 0.543 ps total. Four times larger inverters brought them to 0.110 ps and 0.062 ps, and the total to 0.452 ps.
+
+Corner codes at the ends of the trim
+   With 96 um line outputs in the bias block, the slow corner met the low-band row only at code 111, with no code to spare, and the fast corner's only passing code (001, 73.5 ps) failed ``function``: lobe A rose to 79 mV before the judge's window, against 74 mV allowed. Outputs of 110 um (57 uA a line) moved slow to code 110 and brought fast to 71.6 ps at 001, where every bit is right.
+
+Extraction unbalanced push against pull at slow
+   The extracted core carries 9 to 16 fF of wiring on the NAND and NOR outputs against 2 fF estimated, and the NOR's series PMOS stack loses most at slow. The net charge of a pulse went from 9.6% (schematic) to 26.8% (extracted) at slow, and is 12.7% at tt. Raising the pull replicas' current to 6 and 8 uA left it at 24.9%, because the idle level barely moves the lobes. This is open and stands in ``signoff/pending``. The ``pulse_ones`` rows still hold with out at its settled level.
+
+Line mismatch larger than its budget
+   Six mismatch samples gave a skew sigma of 2.71 ps and a stage-delay sigma of 1.2 ps a line, against 1.5 ps and about 0.25 ps for the difference of the two lines. Every sample kept code 010 on both lines, because one code moves the skew by far more than the mismatch. This is open and stands in ``signoff/pending``.
