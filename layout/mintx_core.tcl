@@ -14,23 +14,23 @@ set size(MAS1) {2.7 1 0.13}
 set size(MAS2) {2.7 1 0.13}
 set size(MAH) {0.45 1 0.13}
 set size(MAR) {7.2 2 0.13}
-set size(MBS1) {12 4 0.13}
-set size(MBS2) {12 4 0.13}
+set size(MBS1) {16 4 0.13}
+set size(MBS2) {16 4 0.13}
 set size(MBH) {0.5 1 0.13}
 set size(MBR) {6 2 0.13}
 set size(MCS1) {6 2 0.13}
 set size(MCS2) {6 2 0.13}
 set size(MCH) {1 1 0.13}
 set size(MCR) {16 4 0.13}
-set size(MDS1) {7.8 3 0.13}
-set size(MDS2) {7.8 3 0.13}
+set size(MDS1) {10.5 3 0.13}
+set size(MDS2) {10.5 3 0.13}
 set size(MDH) {0.33 1 0.13}
 set size(MDR) {3.9 1 0.13}
 
 set size(MA) {11.25 9 0.13}
-set size(MB) {12 20 0.13}
+set size(MB) {10.2 17 0.13}
 set size(MC) {25 20 0.13}
-set size(MD) {7.8 13 0.13}
+set size(MD) {6.6 11 0.13}
 set size(MArep) {1.25 1 0.13}
 set size(MBrep) {0.6 1 0.13}
 set size(MCrep) {1.25 1 0.13}
@@ -44,8 +44,8 @@ set size(MQP) {4 1 2}
 set size(MSA) {2 1 2}
 set size(MSC) {2 1 2}
 set size(MQN) {8 1 2}
-set size(MSB) {3.515 1 2}
-set size(MSD) {3.515 1 2}
+set size(MSB) {4.14 1 2}
+set size(MSD) {4.14 1 2}
 
 # cap_cmim sides (um)
 set cap(CA) 7.75

@@ -69,8 +69,8 @@ C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=CCrep model=cap_cmim w=6e-6 l=6e-6
 T {holds the replica through a pulse} 1240 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 370 0 0 {name=l31 lab=rc}
 C {lab_pin.sym} 1200 430 0 0 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MB l=0.13u w=12u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {20 units, inner pull lobe} 40 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MB l=0.13u w=10.2u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {17 units, inner pull lobe} 40 630 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 700 0 0 {name=l33 lab=gb}
 C {lab_pin.sym} 20 670 0 1 {name=l34 lab=out}
 C {lab_pin.sym} 20 730 0 1 {name=l35 lab=vss}
@@ -95,8 +95,8 @@ C {sg13g2_pr/cap_cmim.sym} 1200 700 0 0 {name=CBrep model=cap_cmim w=6e-6 l=6e-6
 T {holds the replica through a pulse} 1240 630 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 670 0 0 {name=l47 lab=rb}
 C {lab_pin.sym} 1200 730 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MD l=0.13u w=7.8u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {13 units, outer pull lobe} 40 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MD l=0.13u w=6.6u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {11 units, outer pull lobe} 40 930 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 1000 0 0 {name=l49 lab=gd}
 C {lab_pin.sym} 20 970 0 1 {name=l50 lab=out}
 C {lab_pin.sym} 20 1030 0 1 {name=l51 lab=vss}
@@ -144,13 +144,13 @@ C {lab_pin.sym} 880 1300 0 0 {name=l77 lab=iq_n}
 C {lab_pin.sym} 920 1270 0 1 {name=l78 lab=vdd}
 C {lab_pin.sym} 920 1330 0 1 {name=l79 lab=iq_n}
 C {lab_pin.sym} 920 1300 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1300 0 0 {name=MSB l=2u w=3.515u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {29/33 of 2 uA, so pull idles like push} 1240 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1300 0 0 {name=MSB l=2u w=4.14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {29/28 of 2 uA, so pull idles like push} 1240 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 1300 0 0 {name=l81 lab=iq_n}
 C {lab_pin.sym} 1220 1270 0 1 {name=l82 lab=vdd}
 C {lab_pin.sym} 1220 1330 0 1 {name=l83 lab=rb}
 C {lab_pin.sym} 1220 1300 0 1 {name=l84 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1300 0 0 {name=MSD l=2u w=3.515u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1300 0 0 {name=MSD l=2u w=4.14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 1300 0 0 {name=l85 lab=iq_n}
 C {lab_pin.sym} 1520 1270 0 1 {name=l86 lab=vdd}
 C {lab_pin.sym} 1520 1330 0 1 {name=l87 lab=rd}

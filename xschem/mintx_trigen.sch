@@ -125,13 +125,13 @@ C {lab_pin.sym} 880 1100 0 0 {name=l91 lab=bp2x}
 C {lab_pin.sym} 920 1070 0 1 {name=l92 lab=bp2y}
 C {lab_pin.sym} 920 1130 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 920 1100 0 1 {name=l94 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MBS1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MBS1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {opening input at the output} 40 1330 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 1400 0 0 {name=l99 lab=bp1y}
 C {lab_pin.sym} 20 1370 0 1 {name=l100 lab=bs}
 C {lab_pin.sym} 20 1430 0 1 {name=l101 lab=nb}
 C {lab_pin.sym} 20 1400 0 1 {name=l102 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=MBS2 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=MBS2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1400 0 0 {name=l103 lab=bp2y}
 C {lab_pin.sym} 320 1370 0 1 {name=l104 lab=vdd}
 C {lab_pin.sym} 320 1430 0 1 {name=l105 lab=bs}
@@ -255,13 +255,13 @@ C {lab_pin.sym} 880 2700 0 0 {name=l207 lab=bp4x}
 C {lab_pin.sym} 920 2670 0 1 {name=l208 lab=bp4y}
 C {lab_pin.sym} 920 2730 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 920 2700 0 1 {name=l210 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=MDS1 l=0.13u w=7.8u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=MDS1 l=0.13u w=10.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {opening input at the output} 40 2930 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 3000 0 0 {name=l215 lab=bp3y}
 C {lab_pin.sym} 20 2970 0 1 {name=l216 lab=ds}
 C {lab_pin.sym} 20 3030 0 1 {name=l217 lab=nd}
 C {lab_pin.sym} 20 3000 0 1 {name=l218 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 3000 0 0 {name=MDS2 l=0.13u w=7.8u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3000 0 0 {name=MDS2 l=0.13u w=10.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 3000 0 0 {name=l219 lab=bp4y}
 C {lab_pin.sym} 320 2970 0 1 {name=l220 lab=vdd}
 C {lab_pin.sym} 320 3030 0 1 {name=l221 lab=ds}
