@@ -46,7 +46,7 @@ layout-png: build/layout/mintx_core.gds
 pulse: netlist $(VENV)/ready
 	signoff sim signoff/mintx.toml pulse --corner tt
 	python3 -m mintx.plot build/signoff/mintx.sim.pulse/spec/pulse/tt doc/pulse_tt.png \
-		--title "isolated pulse on the 50 ohm load, schematic, tt (make pulse)"
+		--title "isolated pulse on the 50 ohm load, extracted core, tt (make pulse)"
 
 # block benches that no specification row reads: stage delays and trim reach, lobe shapes
 blocks: netlist $(VENV)/ready

@@ -39,10 +39,10 @@ xreplica_n iq_n iq_n vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xline_n e iref_n tn2 tn1 tn0 bn0 bn1 bn2 bn3 bn4 vdd_n 0 mintx_dline
 xline_p e iref_p tp2 tp1 tp0 bp0 bp1 bp2 bp3 bp4 vdd_p 0 mintx_dline
 
-* one core input and 25 um of wire on every tap
+* one core input (its first inverter) and 25 um of wire on every tap
 .subckt tapload in vdd vss
-xmn out in vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-xmp out in vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+xmn out in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xmp out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 cwire in vss 3.75f
 .ends
 xload_n0 bn0 vdd_load 0 tapload

@@ -19,63 +19,63 @@ tt
      - low band (dB)
      - ringing (%)
    * - 000
-     - 96.78
-     - 456
+     - 97.77
+     - 438
      - 2.60
-     - 6.73
-     - 4.8
-     - 0.28
-   * - 001
-     - 79.49
-     - 435
-     - 3.15
-     - 8.32
-     - 10.6
-     - 0.29
-   * - 010
-     - 68.66
-     - 404
-     - 3.59
-     - 9.64
-     - 16.3
-     - 0.31
-   * - 011
-     - 61.46
-     - 373
-     - 3.93
-     - 10.75
-     - 17.6
-     - 0.33
-   * - 100
-     - 55.98
-     - 342
-     - 4.18
-     - 11.70
-     - 14.7
-     - 0.35
-   * - 101
-     - 52.28
-     - 317
-     - 4.39
-     - 12.49
-     - 12.2
-     - 0.37
-   * - 110
-     - 49.41
-     - 295
-     - 4.57
-     - 13.12
-     - 10.3
+     - 6.66
+     - 4.6
      - 0.38
+   * - 001
+     - 80.28
+     - 422
+     - 3.17
+     - 8.21
+     - 10.9
+     - 0.37
+   * - 010
+     - 69.33
+     - 399
+     - 3.63
+     - 9.51
+     - 14.3
+     - 0.37
+   * - 011
+     - 62.04
+     - 373
+     - 4.00
+     - 10.60
+     - 14.6
+     - 0.39
+   * - 100
+     - 56.48
+     - 346
+     - 4.28
+     - 11.57
+     - 15.1
+     - 0.41
+   * - 101
+     - 52.73
+     - 323
+     - 4.52
+     - 12.35
+     - 15.2
+     - 0.43
+   * - 110
+     - 49.83
+     - 303
+     - 4.73
+     - 13.02
+     - 15.1
+     - 0.45
    * - 111
-     - 47.15
-     - 276
-     - 0.00
-     - 13.62
-     - 8.7
-     - 0.40
+     - 47.53
+     - 286
+     - 4.91
+     - 13.54
+     - 14.6
+     - 0.47
 
-Window 62.46 (closed) to 76.88 ps (closed), empty less one LSB. Code 010 is nearest its centre.
+Window 62.08 (closed) to 76.66 ps (closed), empty less one LSB. Code 010 is nearest its centre.
 
 slow
 ----
@@ -91,63 +91,63 @@ slow
      - low band (dB)
      - ringing (%)
    * - 000
-     - 121.44
-     - 411
+     - 122.38
+     - 397
      - 2.05
-     - 5.35
-     - 0.7
-     - 0.43
+     - 5.28
+     - 0.6
+     - 0.57
    * - 001
-     - 102.30
-     - 375
-     - 2.41
-     - 6.45
-     - 3.3
-     - 0.51
+     - 103.11
+     - 370
+     - 2.43
+     - 6.35
+     - 3.2
+     - 0.65
    * - 010
-     - 90.24
-     - 338
-     - 2.69
-     - 7.33
-     - 5.9
-     - 0.60
+     - 90.98
+     - 339
+     - 2.73
+     - 7.23
+     - 6.1
+     - 0.72
    * - 011
-     - 82.19
-     - 306
-     - 2.91
-     - 8.07
-     - 8.0
-     - 0.66
+     - 82.87
+     - 311
+     - 2.97
+     - 7.95
+     - 8.6
+     - 0.77
    * - 100
-     - 76.03
-     - 278
-     - 3.09
-     - 8.72
-     - 9.9
-     - 0.70
-   * - 101
-     - 71.82
-     - 255
-     - 3.25
-     - 9.20
-     - 11.6
-     - 0.75
-   * - 110
-     - 68.52
-     - 237
-     - 3.37
-     - 9.59
-     - 12.9
-     - 0.79
-   * - 111
-     - 65.88
-     - 221
-     - 3.47
-     - 9.93
-     - 12.7
+     - 76.65
+     - 285
+     - 3.17
+     - 8.62
+     - 10.8
      - 0.83
+   * - 101
+     - 72.42
+     - 264
+     - 3.33
+     - 9.12
+     - 12.6
+     - 0.88
+   * - 110
+     - 69.08
+     - 247
+     - 3.47
+     - 9.53
+     - 13.9
+     - 0.94
+   * - 111
+     - 66.42
+     - 231
+     - 3.58
+     - 9.89
+     - 14.0
+     - 0.99
 
-Window 65.88 (open) to 70.76 ps (closed), empty less one LSB. Code 110 is nearest its centre.
+Window 66.42 (open) to 73.81 ps (closed), less one LSB 69.08 to 69.57 ps. Code 110 is nearest its centre.
 
 fast
 ----
@@ -163,60 +163,60 @@ fast
      - low band (dB)
      - ringing (%)
    * - 000
-     - 90.47
-     - 508
-     - 2.80
-     - 7.20
-     - 6.6
-     - 0.10
-   * - 001
-     - 71.61
-     - 492
-     - 3.56
-     - 9.29
-     - 15.9
-     - 0.11
-   * - 010
-     - 59.84
-     - 465
-     - 4.17
-     - 11.10
-     - 16.5
-     - 0.12
-   * - 011
-     - 52.19
-     - 434
-     - 4.66
-     - 12.64
-     - 16.5
-     - 0.13
-   * - 100
-     - 46.59
-     - 401
-     - 5.09
-     - 14.01
-     - 14.4
+     - 91.67
+     - 486
+     - 2.79
+     - 7.14
+     - 6.5
      - 0.14
-   * - 101
-     - 42.84
-     - 371
-     - 5.41
-     - 15.21
-     - 11.6
+   * - 001
+     - 72.47
+     - 473
+     - 3.56
+     - 9.19
+     - 15.1
+     - 0.14
+   * - 010
+     - 60.53
+     - 451
+     - 4.19
+     - 10.96
+     - 15.0
      - 0.15
-   * - 110
-     - 39.99
-     - 346
-     - 0.41
-     - 16.09
-     - 9.6
-     - 0.16
-   * - 111
-     - 37.77
-     - 323
-     - 0.00
-     - 16.97
-     - 7.9
+   * - 011
+     - 52.75
+     - 425
+     - 4.71
+     - 12.47
+     - 14.9
+     - 0.15
+   * - 100
+     - 47.05
+     - 397
+     - 5.18
+     - 13.83
+     - 14.9
      - 0.17
+   * - 101
+     - 43.23
+     - 371
+     - 5.54
+     - 15.03
+     - 14.5
+     - 0.18
+   * - 110
+     - 40.33
+     - 348
+     - 5.85
+     - 15.91
+     - 13.9
+     - 0.19
+   * - 111
+     - 38.07
+     - 328
+     - 6.10
+     - 16.82
+     - 12.6
+     - 0.20
 
-Window 63.07 (closed) to 79.55 ps (closed), empty less one LSB. Code 001 is nearest its centre.
+Window 62.96 (closed) to 79.36 ps (closed), empty less one LSB. Code 001 is nearest its centre.

@@ -6,11 +6,11 @@
 .param code_n_fast=1 code_p_fast=1
 
 * stage delay at each corner's code, from the same sweep; the core bench spaces its taps by it
-.param tau_tt=68.7p tau_slow=68.5p tau_fast=71.6p
+.param tau_tt=69.3p tau_slow=69.1p tau_fast=72.5p
 
 * The LSB exceeds half the window, so the window less one LSB is empty, and the skew search keeps
 * the pairs whose stage delays (ps) lie inside the typical corner's window itself.
-.param skew_tau_lo=62.46 skew_tau_hi=76.88
+.param skew_tau_lo=62.08 skew_tau_hi=76.66
 
 * a sweep sets code_at to run both lines at one code
 .param code_at=-1
