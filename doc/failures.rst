@@ -76,7 +76,7 @@ Corner codes at the ends of the trim
    With 96 um line outputs in the bias block, the slow corner met the low-band row only at code 111, with no code to spare, and the fast corner's only passing code (001, 73.5 ps) failed ``function``: lobe A rose to 79 mV before the judge's window, against 74 mV allowed. Outputs of 110 um (57 uA a line) moved slow to code 110 and brought fast to 71.6 ps at 001, where every bit is right.
 
 Extraction unbalanced push against pull at slow
-   The extracted core carries 9 to 16 fF of wiring on the NAND and NOR outputs against 2 fF estimated, and the NOR's series PMOS stack loses most at slow. The net charge of a pulse went from 9.6% (schematic) to 26.8% (extracted) at slow, and is 12.7% at tt. Raising the pull replicas' current to 6 and 8 uA left it at 24.9%, because the idle level barely moves the lobes. This is open and stands in ``signoff/pending``. The ``pulse_ones`` rows still hold with out at its settled level.
+   The extracted core carries 9 to 16 fF of wiring on the NAND and NOR outputs against 2 fF estimated, and the NOR's series PMOS stack loses most at slow. The net charge of a pulse went from 9.6% (schematic) to 26.8% (extracted) at slow, and was 12.7% at tt. Raising the pull replicas' current to 6 and 8 uA left it at 24.9%, because the idle level barely moves the lobes. Wider NOR stacks (16 and 10.5 um) made the corners track (-8.9%, -10.1% and -14.4% at tt, slow and fast), and cutting the pull devices from 20 and 13 units to 17 and 11 centred them at 0.8%, -3.1% and -4.1% (core bench, extracted).
 
 Line mismatch larger than its budget
    Six mismatch samples gave a skew sigma of 2.71 ps and a stage-delay sigma of 1.2 ps a line, against 1.5 ps and about 0.25 ps for the difference of the two lines. Every sample kept code 010 on both lines, because one code moves the skew by far more than the mismatch. This is open and stands in ``signoff/pending``.
