@@ -1,6 +1,6 @@
 # MINTX
 
-MINTX is an impulse-radio UWB pulse generator on IHP SG13G2 (sg13_lv MOS at 1.2 V, rsil resistors, cap_cmim capacitors). Every one of a 1 Gb/s return-to-zero on-off keyed stream becomes one pulse close to a fifth-derivative Gaussian, driven straight into a 50 ohm antenna port with no filter. The pulse is the sum of four lobes (positive, negative, positive, negative) from four output devices, each switched by a triangle that a NAND or NOR gate forms from two taps of a delay line. The usual all-digital generator times its triangles with fixed inverter chains, whose drift over corners glitches the pulse and lifts its sidelobes over the mask (Akdağ, "Design of Blocks for an Ultra Wideband Transceiver", §7.2 and §7.3). Here two current-starved delay lines, biased from a bench current, time the triangles instead, and each line has a 3-bit trim word.
+MINTX is an impulse-radio UWB pulse generator on IHP SG13G2 (sg13_lv MOS at 1.2 V, rsil resistors, cap_cmim capacitors). Every one of a 1 Gb/s return-to-zero on-off keyed stream becomes one pulse close to a fifth-derivative Gaussian, driven straight into a 50 ohm antenna port with no filter. The pulse is the sum of four lobes (positive, negative, positive, negative) from four output devices, each switched by a triangle that a NAND or NOR gate forms from two taps of a delay line. The usual all-digital generator times its triangles with fixed inverter chains, whose drift over corners glitches the pulse and lifts its sidelobes over the mask (Akdağ, "Design of Blocks for an Ultra Wideband Transceiver", §7.2 and §7.3). Here two current-starved delay lines, biased from a bench current, time the triangles instead, and each line has a 3-bit trim word. Each output device's gate is coupled to its NAND or NOR through cap_cmim and held near threshold by a diode-connected replica finger of that device, so a triangle only has to add overdrive, and the pulse keeps its amplitude at the slow corner.
 
 ```
 data ──▶ mintx_edge ──e──┬──▶ mintx_dline (N) ──bn0..bn4──┐
@@ -8,6 +8,7 @@ data ──▶ mintx_edge ──e──┬──▶ mintx_dline (N) ──bn0..b
                          └──▶ mintx_dline (P) ──bp0..bp4──┘   NAND A, NOR B,     ├── mintx_outbias (vdd/2)
                                 ▲ trim_p2..0                   NAND C, NOR D,     └── AC coupling ── 50 ohm
 ibias ──▶ mintx_bias ──iref_n, iref_p──▲                       MPa, MNb, MPc, MNd
+                     └──iq_p, iq_n─────────────────────────▶  (replica bias of the output gates)
 ```
 
 ## Ports
@@ -21,54 +22,78 @@ ibias ──▶ mintx_bias ──iref_n, iref_p──▲                       M
 | trim_p2..trim_p0 | in | trim word of line P (lobes B and D) |
 | out | out | antenna port, AC-coupled to 50 ohm, idle at vdd/2 |
 
-The trim codes of each corner are in `spice/trim.spice`; every bench takes them from there through the corner parameter `corner_id`.
+The trim codes of each corner are in `spice/trim.spice`, and every bench takes them from there through the corner parameter `corner_id`. Each code lies nearest the centre of its corner's stage-delay window, which `make window` finds by sweeping both lines over every code and holding the pulse rows there (`doc/tau_window.rst`).
+
+| corner | code (both lines) | stage delay (ps) | window (ps) |
+|---|---|---|---|
+| tt (1.2 V, 27 C) | 010 | 69.3 | 62.1 to 76.7 |
+| slow (ss, 1.08 V, -40 C, wcs) | 110 | 69.1 | 66.4 (the last code) to 73.8 |
+| fast (ff, 1.32 V, 85 C, bcs) | 001 | 72.5 | 63.0 to 79.4 |
+
+These are schematic runs of the dline bench and whole-circuit runs of the pulse bench with the extracted core (`make window`, commit b3c52c6). One code step moves the stage delay by 10 to 12%, more than half of the tt and fast windows, so the window less one LSB is empty there, and the skew search keeps the pairs inside the typical window itself.
 
 ## Results
 
-Figures are from `make check` in a clean clone (`signoff run`, commit 8049210, 2026-12-20). Every transistor figure comes from the schematic netlists with estimated wire loads; nothing is extracted yet, and the model rows have no model. Worst figures are over the tt, slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) corners, at the typical trim code 100 on both lines.
+Figures are from `.ci/run` (`make check`) in a clean clone of commit 41d7652 with an empty HOME, on 2026-12-21. mintx_core is drawn (`layout/mintx_core.tcl`) and every bench of `signoff/mintx.toml` simulates its extracted netlist (Magic, capacitance only), with the other leaves as schematics with estimated wire loads. The source column says so as "whole circuit, core extracted". Worst figures are over tt, slow (ss, 1.08 V, -40 C, wcs) and fast (ff, 1.32 V, 85 C, bcs), each at its own code. The model rows have no model yet.
 
 | row | figure | limit | tt | worst corner | status | source |
 |---|---|---|---|---|---|---|
-| function_typical | bit errors, 16-bit RZ-OOK pattern | 0 | 0 | | met | schematic |
-| function | bit errors, every corner | 0 | 0 | 8 at slow | open | schematic |
-| spectrum_bandwidth | -10 dB band (MHz) | at least 500 | 6216 | 6216 at tt | met on the schematic, extraction open | schematic |
-| spectrum_low_edge | lower -10 dB edge (GHz) | at least 3.1 | 3.65 | 0 at slow | open | schematic |
-| spectrum_high_edge | upper -10 dB edge (GHz) | at most 10.6 | 9.87 | 12.20 at fast | open | schematic |
-| spectrum_low_band_rejection | peak over the level below 3.1 GHz (dB) | at least 12 | 16.4 | 5.7 at slow | open | schematic |
-| amplitude | peak-to-peak on 50 ohm (mV) | at least 200 | 263 | 147 at slow | open | schematic |
-| ringing | 0.7 ns after the centre (% of peak) | at most 10 | 0.004 | 0.045 at slow | met on the schematic, extraction open | schematic |
-| skew | 3 sigma about the mean, 30 samples at their best codes (ps) | within 5 | -5.5 to 6.2 | | open | schematic |
-| skew_untrimmed (stretch) | the same at code 100 (ps) | within 5 | -35.8 to 34.5 | | reported | schematic |
-| jitter | pulse-centre jitter estimate (ps rms) | at most 0.5 | 0.60 | 0.77 at slow | open | schematic |
-| jitter_stretch | the same | at most 0.2 | 0.60 | 0.77 at slow | missed (stretch) | schematic |
-| energy | energy per pulse at 1 Gb/s (pJ) | at most 8 | 2.54 | tt only | met | schematic |
-| energy_stretch | the same | at most 4 | 2.54 | tt only | met (stretch) | schematic |
+| function_typical | bit errors, 16-bit RZ-OOK pattern | 0 | 0 | | met | whole circuit, core extracted |
+| function | bit errors, every corner | 0 | 0 | 0 | met | whole circuit, core extracted |
+| spectrum_bandwidth | -10 dB band (MHz) | at least 500 | 5876 | 5632 at fast | met | whole circuit, core extracted |
+| spectrum_low_edge | lower -10 dB edge (GHz) | at least 3.1 | 3.63 | 3.47 at slow | met | whole circuit, core extracted |
+| spectrum_high_edge | upper -10 dB edge (GHz) | at most 10.6 | 9.51 | 9.53 at slow | met | whole circuit, core extracted |
+| spectrum_low_band_rejection | peak over the level below 3.1 GHz (dB) | at least 12 | 14.3 | 13.9 at slow | met | whole circuit, core extracted |
+| amplitude | peak-to-peak on 50 ohm (mV) | at least 200 | 399 | 247 at slow | met | whole circuit, core extracted |
+| ringing | 0.7 ns after the centre (% of peak) | at most 10 | 0.37 | 0.94 at slow | met | whole circuit, core extracted |
+| skew | mean plus and minus 3 sigma, 30 samples at their best codes (ps) | within 5 | -4.6 to 10.9 | | open | whole circuit, core extracted |
+| skew_untrimmed (stretch) | the same at code 010 (ps) | within 5 | -4.6 to 11.2 | | reported | whole circuit, core extracted |
+| jitter | pulse-centre jitter estimate (ps rms) | at most 0.5 | 0.398 | 0.455 at fast | met | whole circuit, core extracted |
+| jitter_stretch | the same | at most 0.2 | 0.398 | 0.455 at fast | missed (stretch) | whole circuit, core extracted |
+| energy | energy per pulse at 1 Gb/s (pJ) | at most 8 | 5.50 | tt only | met | whole circuit, core extracted |
+| energy_stretch | the same | at most 4 | 5.50 | tt only | missed (stretch) | whole circuit, core extracted |
 | model_psd | model PSD, 1 MHz bins (dBm/MHz) | at most -41.3 | | | not built | model |
 | model_agreement | model against transistor peak frequency (%) | at most 5 | | | not built | model |
+| core_amplitude | the core alone, taps one trimmed stage delay apart (mV) | at least 200 | 404 | 250 at slow | met, SIGNOFF PASS | core extracted |
 
-At tt the pulse peaks at 6.58 GHz, its lobes are +78, -124, +139 and -57 mV with half-widths of 45 to 52 ps (outer over inner 0.51), and the stage delay is 68.7 ps. The 30 trimmed skews have a mean of 0.35 ps and a sigma of 1.94 ps. The jitter estimate is the sum of eleven stages of about 0.2 ps each, and the lines' shared bias adds only 0.01 ps a stage. Every open row stands in `signoff/pending` with its reason. The planted fault `nor_b_taps` (NOR B on the wrong taps) fails `function_typical` as it must.
+The project adds rows of its own at the specification's limits. After 24 ones and a zero, with out and vmid at their settled all-ones levels (`pulse_ones`), the pulse holds: 248 mV, band 3.46 to 9.50 GHz and 14.0 dB below 3.1 GHz at slow, the worst corner. The net charge of a pulse on the core bench is 0.7%, -3.2% and -3.8% of its total at tt, slow and fast, against 5%.
+
+At tt the pulse peaks at 6.31 GHz, its lobes are +100, -200, +199 and -126 mV with half-widths of 49 to 60 ps (outer over inner 0.57), and the stage delay is 69.3 ps. The 30 skew samples have a mean of 3.16 ps and a sigma of 2.59 ps. Each kept code 010 or 011 on both lines, because one code step moves the skew by far more than the mismatch, so the skew is held by matching alone and the row stays open. The jitter estimate adds the parts of thirteen stages in power. At fast the five starved stages give 0.15 to 0.17 ps each, and at slow the core's two tap inverters and NOR give 0.21, 0.17 and 0.17 ps. The drawn core is 64.7 by 66.3 um (4291 um2), with DRC clean and LVS matched, and it gives 404, 250 and 479 mV at tt, slow and fast on its own bench. The planted faults `nor_b_taps` (NOR B on the wrong taps, top level) and `md_finger_missing` (MD one finger short in the layout) fail `function_typical` and LVS as they must. Every open row stands in `signoff/pending` with its reason, as do the crossings that miss (`doc/crossings.rst`: slow and hot at 193 to 205 mV with the low band 5 to 6 dB down, and fast and cold 10.2 dB down).
 
 ![pulse and spectrum at tt](doc/pulse_tt.png)
 
+![layout of mintx_core](doc/mintx_core_layout.png)
+
 ## Use
 
-The kit must be under `PDK_ROOT`, with ngspice 45, xschem and the `signoff` command on the path. Python packages come from `requirements.txt` into `build/venv`.
+The kit must be under `PDK_ROOT`, with ngspice 45, xschem, Magic and the `signoff` command on the path. Python packages come from `requirements.txt` into `build/venv`.
 
 ```
 make pulse    # simulates the whole generator at typical and writes doc/pulse_tt.png
 make check    # the tests and the sign-off, which .ci/run calls
 ```
 
-`make check` runs the tests of the measurement code, netlists the schematics and runs `signoff run` on each configuration in `signoff/`. `signoff` is the project's sign-off tool and is needed to build and check the design. The last line it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints. On 8 cores `.ci/run` took 19 minutes (the same run), 17 of them in the sign-off, most of that in the 30 skew samples.
+`make check` runs the tests of the measurement code, netlists the schematics, draws the core (`make layout`) and runs `signoff run` on each configuration in `signoff/`. `signoff` is the project's sign-off tool and is needed to build and check the design. The last line it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints. On 8 cores `.ci/run` took 19 minutes in that run (01:39:48 to 01:58:31), most of it in the 30 skew samples.
+
+Longer runs are make targets whose results are committed.
+
+| target | what it runs | result |
+|---|---|---|
+| `make window` | dline and pulse benches over every code at tt, slow and fast | `doc/tau_window.rst` |
+| `make ones` | core bench at tt, slow and fast | `spice/ones.spice`, the core's mean current into out in a run of ones |
+| `make crossings` | dline, core and pulse benches at five crossings of the supply, temperature and passive ranges | `doc/crossings.rst` |
+| `make blocks` | dline and core benches at tt | printed |
+| `make layout-png` | the drawn core through KLayout's Python (`PYTHON_EXE`) | `doc/mintx_core_layout.png` |
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics and symbols |
-| spice/ | the top level `mintx` and the trim codes |
-| benches/ | ngspice decks, the shared bench fixture and the command benches (skew, jitter) |
-| mintx/ | measurement code: pulse figures and spectrum, bit judge, PSD, trim search, jitter sum |
+| spice/ | the top level `mintx`, the trim codes and the run-of-ones current |
+| layout/ | the Magic script that draws mintx_core, and the picture's script |
+| benches/ | ngspice decks, the shared bench fixture, the command benches (skew, jitter) and the sweep scripts |
+| mintx/ | measurement code: pulse figures and spectrum, bit judge, PSD, trim search, window, jitter sum |
 | tests/ | tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, plots |
+| signoff/ | the configurations, the locked limits and the pending list |
+| doc/ | design review, design failures, stage-delay window, crossings, plots |
