@@ -79,4 +79,4 @@ Extraction unbalanced push against pull at slow
    The extracted core carries 9 to 16 fF of wiring on the NAND and NOR outputs against 2 fF estimated, and the NOR's series PMOS stack loses most at slow. The net charge of a pulse went from 9.6% (schematic) to 26.8% (extracted) at slow, and was 12.7% at tt. Raising the pull replicas' current to 6 and 8 uA left it at 24.9%, because the idle level barely moves the lobes. Wider NOR stacks (16 and 10.5 um) made the corners track (-8.9%, -10.1% and -14.4% at tt, slow and fast), and cutting the pull devices from 20 and 13 units to 17 and 11 centred them at 0.8%, -3.1% and -4.1% (core bench, extracted).
 
 Line mismatch larger than its budget
-   Six mismatch samples gave a skew sigma of 2.71 ps and a stage-delay sigma of 1.2 ps a line, against 1.5 ps and about 0.25 ps for the difference of the two lines. Every sample kept code 010 on both lines, because one code moves the skew by far more than the mismatch. This is open and stands in ``signoff/pending``.
+   Six design samples gave a skew sigma of 2.71 ps and a stage-delay sigma of 1.2 ps a line, against 1.5 ps and about 0.25 ps for the difference of the two lines. The 30 samples of the sign-off run (commit 41d7652) gave a mean of 3.16 ps and a sigma of 2.59 ps. Every sample kept code 010 or 011 on both lines, because one code moves the skew by far more than the mismatch. This is open and stands in ``signoff/pending``.
