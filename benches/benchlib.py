@@ -36,7 +36,7 @@ def trim_codes():
 
 
 def skew_window():
-    """The typical corner's stage-delay window less one LSB, from spice/trim.spice, in seconds."""
+    """The stage delays, in seconds, that the skew search keeps its pairs inside (spice/trim.spice)."""
     found = dict(re.findall(r"\b(skew_tau_(?:lo|hi))=([0-9.]+)", (ROOT / "spice/trim.spice").read_text()))
     try:
         return float(found["skew_tau_lo"]) * 1e-12, float(found["skew_tau_hi"]) * 1e-12

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from benches.benchlib import trim_codes
 from mintx.skew import TAU_TARGET
-from mintx.window import CODES, passes, printed_figures, pulse_limits
+from mintx.window import CODES, passes, printed_figures, pulse_limits, run_folder, stage_delay
 
 CONFIG = "benches/crossings.toml"
 CROSSINGS = {
@@ -28,16 +28,6 @@ def sim(out, benches, corners, at=None):
     subprocess.run(command, stdout=subprocess.DEVNULL)
 
 
-def figures(out, bench, run):
-    return printed_figures(Path(out) / "spec" / bench / run)
-
-
-def tau(row):
-    if "tau_n_ps" in row and "tau_p_ps" in row:
-        return (row["tau_n_ps"] + row["tau_p_ps"]) / 2
-    return None
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("out", type=Path, help="folder for the runs")
@@ -52,7 +42,7 @@ def main():
     best = {}
     taus = {}
     for corner in corners:
-        taus[corner] = [tau(figures(sweep, "dline", f"{corner}_code_at_{code}.0")) for code in CODES]
+        taus[corner] = [stage_delay(printed_figures(run_folder(sweep, "dline", corner, code))) for code in CODES]
         found = [(abs(value - TAU_TARGET * 1e12), code) for code, value in enumerate(taus[corner]) if value]
         if not found:
             sys.exit(f"crossings: no stage delay measured at {corner}")
@@ -66,9 +56,9 @@ def main():
         pulse = args.out / f"pulse_{corner}"
         sim(pulse, ["pulse"], [corner], f"code_at={nearest},{best[corner]}" if nearest != best[corner]
             else f"code_at={nearest}")
-        core_row = figures(core, "core", corner)
+        core_row = printed_figures(core / "spec" / "core" / corner)
         for label, code in (("nearest", nearest), ("own", best[corner])):
-            pulse_row = figures(pulse, "pulse", f"{corner}_code_at_{code}.0")
+            pulse_row = printed_figures(run_folder(pulse, "pulse", corner, code))
             try:
                 verdict = "met" if passes(pulse_row, limits) else "missed"
             except ValueError:

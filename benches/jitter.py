@@ -150,9 +150,8 @@ write noise_{name}.raw
 
 
 def main():
-    _, _, folder = environment()
+    _, netlist, folder = environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    _, netlist, _ = environment()
     path = stages(netlist.read_text())
     slews, levels = transient(folder, vdd, path)
 

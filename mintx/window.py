@@ -90,10 +90,21 @@ def printed_figures(folder):
     return {name: float(value) for name, value in figures.items()}
 
 
+def stage_delay(row):
+    """The mean of the two lines' stage delays that the dline bench printed, or None."""
+    if "tau_n_ps" in row and "tau_p_ps" in row:
+        return (row["tau_n_ps"] + row["tau_p_ps"]) / 2
+    return None
+
+
+def run_folder(runs, bench, corner, code):
+    return Path(runs) / "spec" / bench / f"{corner}_code_at_{code}.0"
+
+
 def sweep(runs, bench, corner):
     rows = []
     for code in CODES:
-        folder = Path(runs) / "spec" / bench / f"{corner}_code_at_{code}.0"
+        folder = run_folder(runs, bench, corner, code)
         if not (folder / "run.log").is_file():
             raise ValueError(f"{folder / 'run.log'} is missing")
         rows.append(printed_figures(folder))
@@ -104,8 +115,7 @@ def pulse_sweep(runs, corner):
     """The pulse bench's figures by code; None where the post script found no pulse to measure."""
     rows = []
     for code, row in enumerate(sweep(runs, "pulse", corner)):
-        folder = Path(runs) / "spec" / "pulse" / f"{corner}_code_at_{code}.0"
-        post = folder / "post.log"
+        post = run_folder(runs, "pulse", corner, code) / "post.log"
         if not row.get("vpp_mv") and post.is_file() and "lobes" in post.read_text():
             rows.append(None)
         else:
@@ -127,7 +137,9 @@ def main(argv=None):
         for corner in args.corners.split(","):
             lines_at = sweep(args.runs, "dline", corner)
             pulses = pulse_sweep(args.runs, corner)
-            taus = [(row["tau_n_ps"] + row["tau_p_ps"]) / 2 for row in lines_at]
+            taus = [stage_delay(row) for row in lines_at]
+            if None in taus:
+                raise ValueError(f"the dline bench printed no stage delay of both lines at {corner}")
             low, high, closed_low, closed_high = window(taus, pulses, limits)
             inner_low, inner_high = shrink(low, high, taus)
             # where the LSB exceeds half the window, nothing is left of it and its own centre is taken
