@@ -79,4 +79,4 @@ Extraction unbalanced push against pull at slow
    The extracted core carries 9 to 16 fF of wiring on the NAND and NOR outputs against 2 fF estimated, and the NOR's series PMOS stack loses most at slow. The net charge of a pulse went from 9.6% (schematic) to 26.8% (extracted) at slow, and was 12.7% at tt. Raising the pull replicas' current to 6 and 8 uA left it at 24.9%, because the idle level barely moves the lobes. Wider NOR stacks (16 and 10.5 um) made the corners track (-8.9%, -10.1% and -14.4% at tt, slow and fast), and cutting the pull devices from 20 and 13 units to 17 and 11 centred them at 0.8%, -3.1% and -4.1% (core bench, extracted).
 
 Line mismatch larger than its budget
-   Six design samples gave a skew sigma of 2.71 ps and a stage-delay sigma of 1.2 ps a line, against 1.5 ps and about 0.25 ps for the difference of the two lines. The 30 samples of the sign-off run (commit 41d7652) gave a mean of 3.16 ps and a sigma of 2.59 ps. Every sample kept code 010 or 011 on both lines, because one code moves the skew by far more than the mismatch. This is open and stands in ``signoff/pending``.
+   The first cut gave a skew sigma of 1.94 ps over 30 samples. The second design, whose 30 samples in the sign-off run of commit 41d7652 gave a mean of 3.16 ps and a sigma of 2.59 ps, kept code 010 or 011 on both lines in every sample, because one code moves the skew by far more than the mismatch. A third round measured the sources apart. Each block, or group of devices, was given its mismatch alone (the kit's ``mm_ok`` off everywhere else) over eight seeds at code 010, tt, with the extracted core. The skew sigma came to 1.90 ps from the line switches, 1.63 ps from the core (its first tap inverters 0.78 ps, second inverters 0.53 ps and NAND and NOR stacks 0.49 ps on the schematic), 0.45 ps from the tap buffers, 0.37 ps from the starving devices, 0.20 ps from the reference stacks and 0.14 ps from the bias block. With the kit's length and width spreads set to zero the switch share stayed at 2.09 ps, so threshold and mobility set it. A stage's delay follows its switch's threshold on a starved input ramp, and a larger switch loads that ramp as much as it lowers the threshold spread, so only more current for each unit of area helps. Switches of twice the width with 1.45 times the current (stage delay back at 69 ps) gave 2.29 ps, and first tap inverters of twice the width gave 1.09 ps against 1.15 ps. Halving the switch share needs four times the switch area and four times the lines' current. The round did fix the mean. Line N now starts through a 55 ohm rsil deskew resistor, which takes the skew at nominal from 3.74 ps to near zero, and 30 samples then gave a mean of -0.55 ps and a sigma of 2.43 ps (-7.8 to 6.7 ps, ``signoff sim`` of the skew bench on the commit that adds the resistor). The row stays open as out of reach with this figure.

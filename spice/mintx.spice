@@ -4,8 +4,11 @@
 
 xedge data e vdd vss mintx_edge
 xbias ibias iref_n iref_p iq_p iq_n vdd vss mintx_bias
-xline_n e iref_n trim_n2 trim_n1 trim_n0 bn0 bn1 bn2 bn3 bn4 vdd vss mintx_dline
+xline_n e_n iref_n trim_n2 trim_n1 trim_n0 bn0 bn1 bn2 bn3 bn4 vdd vss mintx_dline
 xline_p e iref_p trim_p2 trim_p1 trim_p0 bp0 bp1 bp2 bp3 bp4 vdd vss mintx_dline
+* deskew: the pushing path (NAND A and C) runs 3.7 ps ahead of the pulling path (NOR B and D) at tt,
+* so line N starts later through about 55 ohm (rsil, 7 squares and two heads) into its first switches
+XRdeskew e e_n vss rsil w=1e-6 l=7e-6 m=1 b=0
 xcore bn0 bn1 bn2 bn3 bp1 bp2 bp3 bp4 iq_p iq_n out vdd vss mintx_core
 xoutbias out vdd vss mintx_outbias
 
