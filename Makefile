@@ -6,9 +6,12 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CELLS := mintx_edge mintx_bias mintx_dline mintx_core mintx_outbias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout layout-png pulse blocks window ones crossings test check signoff clean
+.PHONY: all netlist layout layout-png pulse plots blocks window ones crossings test check signoff clean
 
 all: netlist
+
+# the real-number model, built by Verilator
+include model/model.mk
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -45,8 +48,18 @@ layout-png: build/layout/mintx_core.gds
 # the whole generator at typical: the pulse bench, its figures, and a plot of pulse and spectrum
 pulse: netlist $(VENV)/ready
 	signoff sim signoff/mintx.toml pulse --corner tt
-	python3 -m mintx.plot build/signoff/mintx.sim.pulse/spec/pulse/tt doc/pulse_tt.png \
+	python3 -m mintx.plot pulse build/signoff/mintx.sim.pulse/spec/pulse/tt doc/pulse_tt.png \
 		--title "isolated pulse on the 50 ohm load, extracted core, tt (make pulse)"
+
+# the datasheet's plots, from the last sign-off run (make signoff) and the trim sweep (make window)
+RUNS := build/signoff/mintx/spec
+plots: layout-png $(VENV)/ready
+	python3 -m mintx.plot corners $(RUNS)/pulse doc/pulse_corners.png \
+		--title "isolated pulse on the 50 ohm load, extracted core (make signoff)"
+	python3 -m mintx.plot psd $(RUNS)/model doc/prbs_psd.png \
+		--title "model PSD, 1024-bit PRBS at 1 Gb/s, mean pulse removed (make signoff)"
+	python3 -m mintx.plot trim build/window doc/trim_curve.png \
+		--title "stage delay against trim code, schematic lines (make window)"
 
 # block benches that no specification row reads: stage delays and trim reach, lobe shapes
 blocks: netlist $(VENV)/ready
@@ -75,7 +88,7 @@ test: $(VENV)/ready
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # every configuration whole; OPEN (all misses listed as pending) exits 0, FAIL and ERROR do not
-signoff: netlist layout $(VENV)/ready
+signoff: netlist layout model $(VENV)/ready
 	@echo "pending rows (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done

@@ -25,8 +25,8 @@ The plan was reviewed before any circuit existed, by reading and by arithmetic o
    * - DR3 model-widths
      - A model taking lobe widths at the output-stage gates put its spectral peak 7 to 14% below the transistors'.
      - high
-     - The model is to take each lobe's delay, half-width and amplitude from the output device's current into the real load.
-     - Not yet: the model bench (``mintx:spec:model_agreement`` in the pending list).
+     - The model takes each lobe's delay, rise and fall half-widths, amplitude and shape from the core's current into the real load, with the output devices' idle current taken off, on the tap waveforms of the whole circuit at that corner.
+     - The model bench at tt, slow and fast (``fpk_error_pct``), the model test against the transistor pulse it was built from, and the PSD-code test on a cusp-shaped lobe (``tests/test_psd.py``).
    * - DR4 spectrum-box
      - Ranges that passed each spectrum row alone failed them together (74 ps with outer/inner 0.4, or 64 ps with narrow lobes).
      - high
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit existed, by reading and by arithmetic o
      - A 1024-bit record is not a whole PRBS-10 period, so its highest 1 MHz bin reads about 5 dB over the mean PSD.
      - low
      - The 1024 bits are kept (conservative) and the 5 dB is budgeted.
-     - PSD-code test on a full period of ideal pulses against the analytic PSD.
+     - PSD-code test on a full period of ideal pulses against the analytic PSD, and the model test of a Hann lobe's PRBS spectrum (``tests/test_model.py``).
    * - R1 skew-band
      - The smallest skew of all 64 pairs can sit at a pair with both lines near 61 ps, where the pulse leaves its band while the skew row passes.
      - medium

@@ -8,26 +8,37 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from mintx.psd import MASK  # noqa: E402
 from mintx.pulse import NS, pulse_spectrum  # noqa: E402
 from mintx.waveform import WaveformError, read_value, read_wrdata, uniform  # noqa: E402
+from mintx.window import CODES, stage_delay, sweep  # noqa: E402
+
+CORNERS = ("tt", "slow", "fast")
+PSD_LIMIT = -41.3
 
 
-def plot_pulse(folder, output, title):
+def load_pulse(folder):
     t, v = read_wrdata(folder / "pulse.txt", "v(out_load)")
     t_edge = read_value(folder / "pulse_edge.txt", "t_edge")
     v = v - uniform(t, v, 1e-12, t_edge - NS, t_edge)[1].mean()
     freq, level = pulse_spectrum(t, v, t_edge, np.abs(v).max())
-    level = level - level.max()
+    return t - t_edge, v, freq, level
 
+
+def plot_pulse(folders, output, title, labels=None):
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4))
-    keep = (t > t_edge - 0.2 * NS) & (t < t_edge + 1.2 * NS)
-    left.plot((t[keep] - t_edge) * 1e12, v[keep] * 1e3, lw=1.2)
+    for folder, label in zip(folders, labels or [None] * len(folders)):
+        t, v, freq, level = load_pulse(folder)
+        keep = (t > -0.2 * NS) & (t < 1.2 * NS)
+        left.plot(t[keep] * 1e12, v[keep] * 1e3, lw=1.2, label=label)
+        band = freq < 16e9
+        right.plot(freq[band][::50] / 1e9, level[band][::50] - level.max(), lw=1.2, label=label)
     left.set_xlabel("time after data edge (ps)")
     left.set_ylabel("load voltage (mV)")
     left.grid(alpha=0.3)
+    if labels:
+        left.legend(fontsize=8)
 
-    band = freq < 16e9
-    right.plot(freq[band][::50] / 1e9, level[band][::50], lw=1.2)
     for edge in (3.1, 10.6):
         right.axvline(edge, color="grey", ls="--", lw=0.8)
     right.axhline(-10, color="grey", ls=":", lw=0.8)
@@ -41,15 +52,65 @@ def plot_pulse(folder, output, title):
     figure.savefig(output, dpi=100)
 
 
+def plot_psd(runs, output, title):
+    figure, axis = plt.subplots(figsize=(7, 3.6))
+    for corner in CORNERS:
+        path = Path(runs) / corner / "psd.txt"
+        if not path.is_file():
+            raise WaveformError(f"{path} is missing")
+        freq, psd = np.loadtxt(path, unpack=True)
+        band = (freq > 0.05e9) & (freq < 14e9)
+        axis.plot(freq[band] / 1e9, psd[band], lw=0.6, label=corner)
+    axis.axhline(PSD_LIMIT, color="black", lw=1, label="limit")
+    edges = [edge / 1e9 for edge, _ in MASK] + [14.0]
+    levels = [level for _, level in MASK]
+    axis.step(edges, levels + levels[-1:], where="post", color="grey", ls="--", lw=0.8, label="indoor mask")
+    axis.set_xlim(0, 14)
+    axis.set_ylim(-100, -35)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("PSD (dBm/MHz)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8, loc="lower center", ncol=5)
+    axis.set_title(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+
+
+def plot_trim(runs, output, title):
+    figure, axis = plt.subplots(figsize=(5.5, 3.6))
+    for corner in CORNERS:
+        taus = [stage_delay(row) for row in sweep(runs, "dline", corner)]
+        if None in taus:
+            raise WaveformError(f"a dline run at {corner} printed no stage delay")
+        axis.plot(CODES, taus, marker="o", lw=1.2, label=corner)
+    axis.set_xticks(CODES)
+    axis.set_xticklabels([f"{code:03b}" for code in CODES])
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("stage delay (ps)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m mintx.plot", description="Plot the pulse bench's pulse and spectrum.")
-    parser.add_argument("folder", type=Path, help="run folder holding pulse.txt and pulse_edge.txt")
+    parser = argparse.ArgumentParser(prog="python3 -m mintx.plot", description="Plot the pulse, the PRBS spectrum and the trim curve.")
+    parser.add_argument("kind", choices=("pulse", "corners", "psd", "trim"))
+    parser.add_argument("source", type=Path, help="run folder (pulse), or the folder of the corners' runs")
     parser.add_argument("output", type=Path, help="PNG to write")
-    parser.add_argument("--title", default="isolated pulse on the 50 ohm load")
+    parser.add_argument("--title", default="")
     args = parser.parse_args(argv)
     try:
-        plot_pulse(args.folder, args.output, args.title)
-    except WaveformError as err:
+        if args.kind == "pulse":
+            plot_pulse([args.source], args.output, args.title)
+        elif args.kind == "corners":
+            plot_pulse([args.source / corner for corner in CORNERS], args.output, args.title, list(CORNERS))
+        elif args.kind == "psd":
+            plot_psd(args.source, args.output, args.title)
+        else:
+            plot_trim(args.source, args.output, args.title)
+    except (WaveformError, ValueError) as err:
         sys.exit(f"plot: {err}")
 
 

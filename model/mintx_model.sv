@@ -45,14 +45,17 @@ module mintx_model (
     real current;
     real decay;
 
-    // Rounding can push the base a hair below zero at the lobe's first step, and a negative base
+    localparam real HALF_PI = 1.5707963267948966;
+
+    // A lobe is a power of a half cosine, rounded at its tip like the output device's current.
+    // Rounding can take the cosine a hair below zero at the lobe's first step, and a negative base
     // with a fractional exponent gives NaN, so the base is clamped at zero.
     function automatic real lobe(real t, real delay, real rise, real fall, real amp, real shape);
         real base;
         if (t > delay - rise && t <= delay)
-            base = 1.0 - (delay - t) / rise;
+            base = $cos(HALF_PI * (delay - t) / rise);
         else if (t > delay && t < delay + fall)
-            base = 1.0 - (t - delay) / fall;
+            base = $cos(HALF_PI * (t - delay) / fall);
         else
             return 0.0;
         return base > 0.0 ? amp * base ** shape : 0.0;

@@ -8,7 +8,9 @@ import pytest
 from scipy.signal import lfilter
 
 from mintx import model
+from mintx.lobes import model_params
 from mintx.psd import analytic_psd, continuous_psd, prbs10
+from mintx.pulse import pulse_figures
 
 ROOT = Path(__file__).parent.parent
 BINARY = ROOT / "build/model/mintx_model"
@@ -44,7 +46,8 @@ def numpy_pulse(params, bits):
         delay, rise, fall, amp, shape = (params[f"{lobe}_{field}"] for field in model.LOBE_FIELDS)
         rising = (t > delay - rise) & (t <= delay)
         falling = (t > delay) & (t < delay + fall)
-        base = np.where(rising, 1 - (delay - t) / rise, np.where(falling, 1 - (t - delay) / fall, 0.0))
+        phase = np.where(rising, (delay - t) / rise, np.where(falling, (t - delay) / fall, 1.0))
+        base = np.cos(np.pi / 2 * phase)
         current += amp * np.clip(base, 0, None) ** shape
     current = np.kron(bits, current)
 
@@ -55,50 +58,44 @@ def numpy_pulse(params, bits):
 
 
 @pytest.fixture(scope="module")
-def triangle(binary, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("triangle")
+def hann(binary, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("hann")
     width, amp, delay = 50e-12, 10e-3, 300e-12
-    params = idle_lobes(delay_s=delay, rise_s=width, fall_s=width, amp_a=amp)
+    params = idle_lobes(delay_s=delay, rise_s=width, fall_s=width, amp_a=amp, shape=2.0)
     model.write_params(folder / "params.txt", params)
     assert model.read_params(folder / "params.txt") == params
     return folder, params, width, amp, delay
 
 
-def test_triangle_pulse_is_closed_form(binary, triangle):
-    folder, params, width, amp, delay = triangle
-    t, v = model.run(binary, folder / "params.txt", [0, 1, 0], folder / "pulse.bin")
-    assert len(t) == len(v) == 3000 and t[1] == STEP
+def test_hann_pulse_area_and_peak(binary, hann):
+    folder, params, width, amp, delay = hann
+    t, v = model.run(binary, folder / "params.txt", [0, 1, 0, 0], folder / "pulse.bin")
+    assert len(t) == len(v) == 4000 and t[1] == STEP
     assert not v[:1000].any()
 
-    # response of R parallel to C to a unit ramp of current from t = 0, over R
-    r, tau = params["r_ohm"], params["r_ohm"] * params["c_f"]
+    # a squared half cosine of half-width h carries amp*h, and the pole's gain at DC is R
+    assert v.sum() * STEP == pytest.approx(params["r_ohm"] * amp * width, rel=1e-6)
 
-    def ramp(time):
-        time = np.clip(time, 0, None)
-        return time + tau * np.expm1(-time / tau)
-
-    # The model holds each step's current over the step, which is the triangle half a step late plus a
-    # sawtooth of +-amp*dt/(2 width) with no mean. The pole passes about dt/(4 tau) of that sawtooth, and
-    # the tolerance allows four times as much.
-    late = t - T_BIT - STEP / 2
-    slope = amp / width
-    expected = r * slope * (ramp(late - delay + width) - 2 * ramp(late - delay) + ramp(late - delay - width))
-    tolerance = r * amp * STEP / (2 * width) * STEP / tau
-    assert np.abs(v - expected).max() < tolerance
-    assert v.max() > 500 * tolerance
+    # the pole delays the peak by a few steps and trims it
+    tau = params["r_ohm"] * params["c_f"]
+    top = int(v.argmax()) - 1000
+    assert delay / STEP < top < (delay + tau) / STEP
+    assert 0.6 * params["r_ohm"] * amp < v.max() < params["r_ohm"] * amp
 
 
-def test_triangle_psd_matches_its_spectrum(binary, triangle):
-    folder, params, width, amp, _ = triangle
+def test_hann_psd_matches_its_spectrum(binary, hann):
+    folder, params, width, amp, _ = hann
     bits = prbs10(1023)
     t, v = model.run(binary, folder / "params.txt", bits, folder / "prbs.bin")
     freq, psd = continuous_psd(t, v, T_BIT, 0.0, len(bits))
 
-    # the band stays clear of the sinc nulls at multiples of 1/width (20 GHz)
+    # a Hann pulse of half-width h has the spectrum amp*h*sinc(2fh)/(1 - (2fh)^2), whose first
+    # null is at 1/h (20 GHz), far above the band
     band = (freq > 0.5e9) & (freq < 8e9)
     centre = freq[band] + 0.5e6
     tau = params["r_ohm"] * params["c_f"]
-    spectrum = params["r_ohm"] * amp * width * np.sinc(centre * width) ** 2 / np.sqrt(1 + (2 * np.pi * centre * tau) ** 2)
+    shape = np.sinc(2 * centre * width) / (1 - (2 * centre * width) ** 2)
+    spectrum = params["r_ohm"] * amp * width * shape / np.sqrt(1 + (2 * np.pi * centre * tau) ** 2)
     expected = analytic_psd(spectrum, bits.mean(), T_BIT)
     assert np.abs(psd[band] - expected).max() < 0.5
 
@@ -166,3 +163,17 @@ def test_unwritable_output_fails(binary, cases, tmp_path):
     blocked.mkdir()
     with pytest.raises(model.ModelError, match="exited with 2: .*out.bin: cannot write"):
         model.run(binary, cases / "model_params.txt", [1, 0], blocked)
+
+
+def test_model_matches_its_transistor_pulse(binary, cases, tmp_path):
+    t, current, out, load = np.loadtxt(cases / "model_core_tt.txt", unpack=True)
+    params, pole_error, lobe_error = model_params(t, current, out, 20e-9)
+    assert pole_error < 0.02 and lobe_error < 0.05
+    model.write_params(tmp_path / "params.txt", params)
+
+    # the agreement row: spectral peak within 5% of the transistors'
+    bits = [0, 0, 1, 0, 0, 0]
+    t_model, v_model = model.run(binary, tmp_path / "params.txt", bits, tmp_path / "pulse.bin")
+    built = pulse_figures(t_model, v_model, bits.index(1) * T_BIT)
+    transistor = pulse_figures(t, load, 20e-9)
+    assert abs(built["fpk_ghz"] / transistor["fpk_ghz"] - 1) < 0.05

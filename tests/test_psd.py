@@ -86,3 +86,21 @@ def test_mask_margin_picks_the_worst_bin():
     assert mask_margin(freq, psd) == (pytest.approx(-1.3), 10600e6)
     with pytest.raises(ValueError):
         mask_margin(freq[:-1], flat)
+
+
+def test_cusp_lobe_matches_its_spectrum():
+    # a squared triangle of half-width h, the current shape of a device driven past threshold
+    # by a triangle, has the spectrum 4/(h w^2) - 4 sin(w h)/(h^2 w^3)
+    half, peak = 60e-12, 0.2
+    offset = STEP * np.arange(1000) - 400e-12
+    pulse = peak * np.clip(1 - np.abs(offset) / half, 0, None) ** 2
+    bits = prbs10(1023, 0x3FF)
+    t = T0 + STEP * np.arange(len(bits) * 1000 + 1)
+    v = np.append(np.kron(bits, pulse), 0.0)
+    freq, psd = continuous_psd(t, v, T_BIT, T0, len(bits))
+
+    band = (freq > 0.5e9) & (freq < 10e9)
+    omega = 2 * np.pi * (freq[band] + 0.5e6)
+    spectrum = peak * (4 / (half * omega ** 2) - 4 * np.sin(omega * half) / (half ** 2 * omega ** 3))
+    expected = analytic_psd(spectrum, bits.mean(), T_BIT)
+    assert np.abs(psd[band] - expected).max() < 0.5
