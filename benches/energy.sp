@@ -16,5 +16,12 @@ meas tran v_supply avg v(vsup) from=24n to=40n
 let energy = (-q_supply + 16e-9*20e-6)*v_supply/16
 let energy_pj = energy*1e12
 echo "energy_pj = $&energy_pj"
+
+* parts: the standing current before the first one, and the switching charge of each pulse
+meas tran q_idle integ i(vsup) from=19.1n to=19.9n
+let static_pj = (-q_idle/0.8e-9 + 20e-6)*v_supply*1e-9*1e12
+let switching_pj = energy_pj - static_pj
+echo "static_pj = $&static_pj"
+echo "switching_pj = $&switching_pj"
 .endc
 .end

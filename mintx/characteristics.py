@@ -1,0 +1,201 @@
+"""The datasheet's table of electrical characteristics, from a sign-off run's values.csv files."""
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from mintx.window import CODES, stage_delay, sweep
+
+CORNERS = ("tt", "slow", "fast")
+CONFIGS = {"mintx": "signoff/mintx.toml", "mintx_core": "signoff/mintx_core.toml"}
+MODEL_ROWS = ("model_psd", "model_agreement")
+
+
+def rows_of(config):
+    """Every [[spec]] row of a configuration and of the files it includes, in order."""
+    data = tomllib.loads(Path(config).read_text())
+    rows = []
+    for included in [data.get("include")] if isinstance(data.get("include"), str) else data.get("include", []):
+        rows += rows_of(included)
+    return rows + data.get("spec", [])
+
+
+def read_values(path):
+    values = {}
+    with open(path, newline="") as stream:
+        for record in csv.DictReader(stream):
+            values.setdefault(record["row"], []).append((record["where"], float(record["value"]), record["netlist"]))
+    return values
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def source(name, config, netlists):
+    if name in MODEL_ROWS:
+        return "model, parameters from the extracted core"
+    if config == "mintx_core":
+        return "core extracted"
+    if "layout" in netlists:
+        return "core extracted"
+    return "whole circuit, core extracted"
+
+
+def status(row, values):
+    low, high = row.get("min"), row.get("max")
+    inside = all((low is None or value >= low) and (high is None or value <= high) for value in values)
+    verdict = "met" if inside else "missed"
+    return f"{verdict} (stretch)" if row.get("stretch") else verdict
+
+
+def printed(folder):
+    """Every 'name = number' line of a run folder's logs."""
+    figures = {}
+    for name in ("run.log", "post.log", "command.log"):
+        log = Path(folder) / name
+        if log.is_file():
+            figures.update(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", log.read_text(), re.M))
+    if not figures:
+        raise ValueError(f"{folder} holds no printed figures")
+    return {name: float(value) for name, value in figures.items()}
+
+
+def list_table(title, header, rows, note):
+    out = [title, "-" * len(title), "", note, "", ".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + rows:
+        out.append(f"   * - {cells[0]}")
+        out += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(out) + "\n"
+
+
+def by_corner(run, bench, names, digits):
+    figures = {corner: printed(Path(run) / "mintx" / "spec" / bench / corner) for corner in CORNERS}
+    rows = []
+    for name in names:
+        missing = [corner for corner in CORNERS if name not in figures[corner]]
+        if missing:
+            raise KeyError(f"{bench} printed no {name} at {', '.join(missing)}")
+        rows.append([name] + [f"{figures[corner][name]:.{digits}f}" for corner in CORNERS])
+    return rows
+
+
+def model_section(run):
+    names = ["psd_max_dbm_mhz", "psd_max_ghz", "psd_margin_db", "mask_margin_db", "mask_worst_ghz",
+             "fpk_model_ghz", "fpk_transistor_ghz", "fpk_error_pct", "vpp_model_mv", "vpp_transistor_mv",
+             "r_out_ohm", "c_out_ff", "lobe_fit_error_pct"]
+    names += [f"lobe_{lobe}_{field}" for lobe in "abcd" for field in ("delay_ps", "rise_ps", "fall_ps", "amp_ma", "shape")]
+    names += [f"line_{ghz}ghz_dbm" for ghz in range(1, 13)]
+    return list_table("Model figures", ["figure"] + list(CORNERS), by_corner(run, "model", names, 3),
+                      "Printed by the model bench. The mask margin is against the indoor UWB emission mask, "
+                      "and the lines at multiples of 1 GHz are the mean pulse's, recorded and not bound.")
+
+
+def jitter_section(run):
+    names = [name for name in printed(Path(run) / "mintx" / "spec" / "jitter" / "tt") if name.startswith("part_")]
+    return list_table("Jitter parts", ["part (ps rms)"] + list(CORNERS),
+                      by_corner(run, "jitter", ["jitter_rms_ps"] + names, 4),
+                      "Printed by the jitter bench: each stage's .noise at its switching point over its edge "
+                      "slew, and the share of its bias nodes, summed in power.")
+
+
+def energy_section(run):
+    whole = printed(Path(run) / "mintx" / "spec" / "energy" / "tt")
+    core = printed(Path(run) / "mintx" / "spec" / "core" / "tt")
+    rows = [["whole circuit, energy per pulse", f"{whole['energy_pj']:.3f}"],
+            ["standing current (bias, references, replicas, idle output devices)", f"{whole['static_pj']:.3f}"],
+            ["switching", f"{whole['switching_pj']:.3f}"],
+            ["mintx_core alone on its bench, energy per pulse", f"{core['energy_pj']:.3f}"]]
+    return list_table("Energy parts", ["part at tt", "pJ"], rows,
+                      "From the energy bench (a stream of ones at 1 Gb/s, bench bias included) and the core bench.")
+
+
+def skew_section(run):
+    folders = sorted((Path(run) / "mintx" / "spec" / "skew").glob("tt_sample_*"),
+                     key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
+    if len(folders) != 30:
+        raise ValueError(f"{len(folders)} skew samples found, 30 expected")
+    rows = []
+    for folder in folders:
+        figures = printed(folder)
+        rows.append([folder.name.rsplit("_", 1)[1], f"{figures['skew_ps']:.3f}", f"{figures['skew_untrimmed_ps']:.3f}",
+                     f"{int(figures['code_n']):03b}", f"{int(figures['code_p']):03b}",
+                     f"{figures['tau_n_ps']:.2f}", f"{figures['tau_p_ps']:.2f}"])
+    return list_table("Skew samples", ["seed", "skew (ps)", "untrimmed (ps)", "code N", "code P", "tau N (ps)", "tau P (ps)"],
+                      rows, "Printed by the skew bench, one mismatch seed a sample at tt.")
+
+
+def trim_section(window):
+    rows = []
+    taus = {corner: [stage_delay(row) for row in sweep(window, "dline", corner)] for corner in CORNERS}
+    for code in CODES:
+        rows.append([f"{code:03b}"] + [f"{taus[corner][code]:.1f}" for corner in CORNERS])
+    return list_table("Stage delay by trim code", ["code"] + [f"{corner} (ps)" for corner in CORNERS], rows,
+                      "Printed by the dline bench in the trim sweep, the mean of the two lines, schematic.")
+
+
+def table(run, label):
+    lines = []
+    for config, path in CONFIGS.items():
+        values_file = Path(run) / config / "spec" / "values.csv"
+        if not values_file.is_file():
+            raise FileNotFoundError(f"{values_file} is missing")
+        values = read_values(values_file)
+        for row in rows_of(path):
+            name = row["name"]
+            if name not in values:
+                raise KeyError(f"row {name} has no value in {values_file}")
+            found = values[name]
+            numbers = [value for _, value, _ in found]
+            by_corner = {where: value for where, value, _ in found}
+            if row.get("samples"):
+                typical = "mean ± 3σ"
+                low, high = number(min(numbers)), number(max(numbers))
+            else:
+                typical = number(by_corner["tt"]) if "tt" in by_corner else ""
+                low, high = number(min(numbers)), number(max(numbers))
+            netlists = {netlist for _, _, netlist in found}
+            lines.append([name, row.get("about", ""), limit_text(row), low, typical, high, row.get("unit", ""),
+                          source(name, config, netlists), status(row, numbers)])
+
+    out = ["Electrical characteristics", "--------------------------", "",
+           f"Written by ``python3 -m mintx.characteristics`` from {label}. Min and max are over tt, slow and fast,",
+           "each at its own trim code, except where a row names one corner or its samples.", "",
+           ".. list-table::", "   :header-rows: 1", "   :widths: 14 34 9 8 8 8 7 14 8", ""]
+    header = ["row", "condition", "limit", "min", "typ (tt)", "max", "unit", "source", "status"]
+    for cells in [header] + lines:
+        out.append(f"   * - {cells[0]}")
+        out += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mintx.characteristics")
+    parser.add_argument("run", type=Path, help="the sign-off run's folder (build/signoff)")
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--label", required=True, help="the run, named in the table's heading")
+    parser.add_argument("--window", type=Path, required=True, help="the trim sweep's folder (build/window)")
+    parser.add_argument("--window-label", required=True, help="the trim sweep, named in its note")
+    args = parser.parse_args(argv)
+    try:
+        trim = trim_section(args.window).replace("in the trim sweep,", f"in the trim sweep ({args.window_label}),")
+        sections = [table(args.run, args.label), model_section(args.run), energy_section(args.run),
+                    jitter_section(args.run), skew_section(args.run), trim]
+        header = f".. written by python3 -m mintx.characteristics from {args.label}; do not edit\n\n"
+        args.output.write_text(header + "\n\n".join(sections))
+    except (OSError, KeyError, ValueError) as err:
+        sys.exit(f"characteristics: {err}")
+
+
+if __name__ == "__main__":
+    main()
