@@ -80,7 +80,7 @@ ones: netlist $(VENV)/ready
 
 # dline, core and pulse at the crossings of the supply, temperature and passive ranges
 crossings: netlist $(VENV)/ready
-	python3 -m benches.crossings build/crossings doc/crossings.rst
+	python3 -m benches.crossings build/crossings doc/crossings.rst --label "commit $$(git rev-parse --short HEAD)"
 
 test: $(VENV)/ready
 	python3 -m pytest -q tests

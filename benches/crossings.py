@@ -32,6 +32,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("out", type=Path, help="folder for the runs")
     parser.add_argument("report", type=Path)
+    parser.add_argument("--label", required=True, help="the design that ran, named in the report")
     args = parser.parse_args()
     codes = trim_codes()
     limits = pulse_limits("signoff/mintx.limits.toml")
@@ -66,17 +67,17 @@ def main():
             rows.append((corner, label, code, taus[corner][code], pulse_row, core_row, verdict))
             if label == "nearest" and nearest == best[corner]:
                 break
-    args.report.write_text(report(rows))
+    args.report.write_text(report(rows, args.label))
 
 
 def value(row, name, form):
     return format(row[name], form) if name in row else "none"
 
 
-def report(rows):
+def report(rows, label):
     out = ["Crossings", "=========", "",
-           "Written by ``benches/crossings.py`` from ``make crossings``, outside CI, with the extracted core and the",
-           "other leaves as schematics. Each crossing runs",
+           f"Written by ``benches/crossings.py`` from ``make crossings`` on {label}, outside CI, with the extracted",
+           "core and the other leaves as schematics. Each crossing runs",
            "the dline bench at every code, the pulse bench at the nearest corner's code and at the code whose stage",
            "delay lies nearest 69 ps, and the core bench with its taps one stage delay apart. Both lines run at one",
            "code. The verdict holds the pulse figures to the specification's pulse rows.", "",

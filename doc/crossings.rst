@@ -1,8 +1,8 @@
 Crossings
 =========
 
-Written by ``benches/crossings.py`` from ``make crossings``, outside CI, with the extracted core and the
-other leaves as schematics. Each crossing runs
+Written by ``benches/crossings.py`` from ``make crossings`` on commit 41d7652, outside CI, with the extracted
+core and the other leaves as schematics. Each crossing runs
 the dline bench at every code, the pulse bench at the nearest corner's code and at the code whose stage
 delay lies nearest 69 ps, and the core bench with its taps one stage delay apart. Both lines run at one
 code. The verdict holds the pulse figures to the specification's pulse rows.

@@ -52,6 +52,16 @@ def plot_pulse(folders, output, title, labels=None):
     figure.savefig(output, dpi=100)
 
 
+def finish(figure, axis, xlabel, ylabel, title, output, **legend):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8, **legend)
+    axis.set_title(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+
+
 def plot_psd(runs, output, title):
     figure, axis = plt.subplots(figsize=(7, 3.6))
     for corner in CORNERS:
@@ -67,13 +77,7 @@ def plot_psd(runs, output, title):
     axis.step(edges, levels + levels[-1:], where="post", color="grey", ls="--", lw=0.8, label="indoor mask")
     axis.set_xlim(0, 14)
     axis.set_ylim(-100, -35)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("PSD (dBm/MHz)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8, loc="lower center", ncol=5)
-    axis.set_title(title, fontsize=10)
-    figure.tight_layout()
-    figure.savefig(output, dpi=100)
+    finish(figure, axis, "frequency (GHz)", "PSD (dBm/MHz)", title, output, loc="lower center", ncol=5)
 
 
 def plot_trim(runs, output, title):
@@ -85,13 +89,7 @@ def plot_trim(runs, output, title):
         axis.plot(CODES, taus, marker="o", lw=1.2, label=corner)
     axis.set_xticks(CODES)
     axis.set_xticklabels([f"{code:03b}" for code in CODES])
-    axis.set_xlabel("trim code")
-    axis.set_ylabel("stage delay (ps)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
-    axis.set_title(title, fontsize=10)
-    figure.tight_layout()
-    figure.savefig(output, dpi=100)
+    finish(figure, axis, "trim code", "stage delay (ps)", title, output)
 
 
 def main(argv=None):

@@ -34,46 +34,48 @@ These are schematic runs of the dline bench and whole-circuit runs of the pulse 
 
 ## Results
 
-Figures are from `.ci/run` (`make check`) in a clean clone of commit 41d7652 with an empty HOME, on 2026-12-21. mintx_core is drawn (`layout/mintx_core.tcl`) and every bench of `signoff/mintx.toml` simulates its extracted netlist (Magic, capacitance only), with the other leaves as schematics with estimated wire loads. The source column says so as "whole circuit, core extracted". Worst figures are over tt, slow (ss, 1.08 V, -40 C, wcs) and fast (ff, 1.32 V, 85 C, bcs), each at its own code. The model rows have no model yet.
+Figures are from `.ci/run` (`make check`) in a clean clone of commit 0aab57a with an empty HOME, on 2026-12-21 (the CI run). mintx_core is drawn (`layout/mintx_core.tcl`) and every bench of `signoff/mintx.toml` simulates its extracted netlist (Magic, capacitance only), with the other leaves as schematics with estimated wire loads. The source column says so as "whole circuit, core extracted". The model rows come from the real-number model, whose lobe and load figures the model bench takes from the same extracted core at each corner. Worst figures are over tt, slow (ss, 1.08 V, -40 C, wcs) and fast (ff, 1.32 V, 85 C, bcs), each at its own code. The datasheet (`doc/datasheet.rst`) has every figure of the run with its minimum and maximum.
 
 | row | figure | limit | tt | worst corner | status | source |
 |---|---|---|---|---|---|---|
 | function_typical | bit errors, 16-bit RZ-OOK pattern | 0 | 0 | | met | whole circuit, core extracted |
 | function | bit errors, every corner | 0 | 0 | 0 | met | whole circuit, core extracted |
-| spectrum_bandwidth | -10 dB band (MHz) | at least 500 | 5876 | 5632 at fast | met | whole circuit, core extracted |
-| spectrum_low_edge | lower -10 dB edge (GHz) | at least 3.1 | 3.63 | 3.47 at slow | met | whole circuit, core extracted |
-| spectrum_high_edge | upper -10 dB edge (GHz) | at most 10.6 | 9.51 | 9.53 at slow | met | whole circuit, core extracted |
-| spectrum_low_band_rejection | peak over the level below 3.1 GHz (dB) | at least 12 | 14.3 | 13.9 at slow | met | whole circuit, core extracted |
-| amplitude | peak-to-peak on 50 ohm (mV) | at least 200 | 399 | 247 at slow | met | whole circuit, core extracted |
-| ringing | 0.7 ns after the centre (% of peak) | at most 10 | 0.37 | 0.94 at slow | met | whole circuit, core extracted |
-| skew | mean plus and minus 3 sigma, 30 samples at their best codes (ps) | within 5 | -4.6 to 10.9 | | open | whole circuit, core extracted |
-| skew_untrimmed (stretch) | the same at code 010 (ps) | within 5 | -4.6 to 11.2 | | reported | whole circuit, core extracted |
-| jitter | pulse-centre jitter estimate (ps rms) | at most 0.5 | 0.398 | 0.455 at fast | met | whole circuit, core extracted |
-| jitter_stretch | the same | at most 0.2 | 0.398 | 0.455 at fast | missed (stretch) | whole circuit, core extracted |
+| spectrum_bandwidth | -10 dB band (MHz) | at least 500 | 5918 | 5672 at fast | met | whole circuit, core extracted |
+| spectrum_low_edge | lower -10 dB edge (GHz) | at least 3.1 | 3.59 | 3.40 at slow | met | whole circuit, core extracted |
+| spectrum_high_edge | upper -10 dB edge (GHz) | at most 10.6 | 9.51 | 9.51 at tt | met | whole circuit, core extracted |
+| spectrum_low_band_rejection | peak over the level below 3.1 GHz (dB) | at least 12 | 15.1 | 12.9 at slow | met | whole circuit, core extracted |
+| amplitude | peak-to-peak on 50 ohm (mV) | at least 200 | 398 | 248 at slow | met | whole circuit, core extracted |
+| ringing | 0.7 ns after the centre (% of peak) | at most 10 | 0.38 | 0.94 at slow | met | whole circuit, core extracted |
+| skew | mean plus and minus 3 sigma, 30 samples at their best codes (ps) | within 5 | -7.8 to 6.7 | | open, out of reach | whole circuit, core extracted |
+| skew_untrimmed (stretch) | the same at code 010 (ps) | within 5 | -8.1 to 7.2 | | reported | whole circuit, core extracted |
+| jitter | pulse-centre jitter estimate (ps rms) | at most 0.5 | 0.401 | 0.456 at fast | met | whole circuit, core extracted |
+| jitter_stretch | the same | at most 0.2 | 0.401 | 0.456 at fast | missed (stretch) | whole circuit, core extracted |
 | energy | energy per pulse at 1 Gb/s (pJ) | at most 8 | 5.50 | tt only | met | whole circuit, core extracted |
 | energy_stretch | the same | at most 4 | 5.50 | tt only | missed (stretch) | whole circuit, core extracted |
-| model_psd | model PSD, 1 MHz bins (dBm/MHz) | at most -41.3 | | | not built | model |
-| model_agreement | model against transistor peak frequency (%) | at most 5 | | | not built | model |
+| model_psd | model PSD of a 1024-bit PRBS, 1 MHz bins (dBm/MHz) | at most -41.3 | -47.9 | -46.0 at fast | met | model, from the extracted core |
+| model_agreement | model against transistor peak frequency (%) | at most 5 | 0.20 | 1.46 at slow | met | model, from the extracted core |
 | core_amplitude | the core alone, taps one trimmed stage delay apart (mV) | at least 200 | 404 | 250 at slow | met, SIGNOFF PASS | core extracted |
 
-The project adds rows of its own at the specification's limits. After 24 ones and a zero, with out and vmid at their settled all-ones levels (`pulse_ones`), the pulse holds: 248 mV, band 3.46 to 9.50 GHz and 14.0 dB below 3.1 GHz at slow, the worst corner. The net charge of a pulse on the core bench is 0.7%, -3.2% and -3.8% of its total at tt, slow and fast, against 5%.
+The project adds rows of its own at the specification's limits. After 24 ones and a zero, with out and vmid at their settled all-ones levels (`pulse_ones`), the pulse holds: 249 mV, band 3.40 to 9.46 GHz and 13.0 dB below 3.1 GHz at slow, the worst corner. The net charge of a pulse on the core bench is 0.7%, -3.2% and -3.8% of its total at tt, slow and fast, against 5%.
 
-At tt the pulse peaks at 6.31 GHz, its lobes are +100, -200, +199 and -126 mV with half-widths of 49 to 60 ps (outer over inner 0.57), and the stage delay is 69.3 ps. The 30 skew samples have a mean of 3.16 ps and a sigma of 2.59 ps. Each kept code 010 or 011 on both lines, because one code step moves the skew by far more than the mismatch, so the skew is held by matching alone and the row stays open. The jitter estimate adds the parts of thirteen stages in power. At fast the five starved stages give 0.15 to 0.17 ps each, and at slow the core's two tap inverters and NOR give 0.21, 0.17 and 0.17 ps. The drawn core is 64.7 by 66.3 um (4291 um2), with DRC clean and LVS matched, and it gives 404, 250 and 479 mV at tt, slow and fast on its own bench. The planted faults `nor_b_taps` (NOR B on the wrong taps, top level) and `md_finger_missing` (MD one finger short in the layout) fail `function_typical` and LVS as they must. Every open row stands in `signoff/pending` with its reason, as do the crossings that miss (`doc/crossings.rst`: slow and hot at 193 to 205 mV with the low band 5 to 6 dB down, and fast and cold 10.2 dB down).
+At tt the pulse peaks at 6.33 GHz, its lobes are +101, -201, +198 and -124 mV with half-widths of 49 to 58 ps (outer over inner 0.56), and the stage delay is 69.3 ps. The energy of 5.50 pJ a pulse is 0.66 pJ of standing current and 4.84 pJ of switching. The model's PSD peaks 4.7 dB under the limit at fast. Its lines at 1 and 2 GHz (the mean pulse's, recorded and not bound) reach -36.7 dBm at fast, and near 1.5 GHz the continuous PSD rises 9 to 14 dB over the indoor emission mask, which the specification does not bind. The skew samples have a mean of -0.55 ps and a sigma of 2.43 ps. Each kept code 010 or 011 on both lines, because one code step moves the skew by far more than the mismatch. A breakdown of the mismatch by block puts most of it in the line switches and in the core's tap inverters and stacks, and the row stays open as out of reach after three designs (`doc/failures.rst`). The drawn core is 64.7 by 66.3 um (4291 um2), with DRC clean and LVS matched, and it gives 404, 250 and 479 mV at tt, slow and fast on its own bench. The planted faults `nor_b_taps` (NOR B on the wrong taps, top level), `bias_mirror_m3` (the bias mirror's reference entered with m=3, which lifts the model's PSD over its limit at fast) and `md_finger_missing` (MD one finger short in the layout) fail `function_typical`, `model_psd` and LVS as they must. Every open row stands in `signoff/pending` with its reason, as do the crossings that miss (`doc/crossings.rst`: slow and hot at 193 to 205 mV with the low band 5 to 6 dB down, and fast and cold 10.2 dB down).
 
-![pulse and spectrum at tt](doc/pulse_tt.png)
+![pulse and spectrum at the three corners](doc/pulse_corners.png)
+
+![model PSD of the PRBS at the three corners](doc/prbs_psd.png)
 
 ![layout of mintx_core](doc/mintx_core_layout.png)
 
 ## Use
 
-The kit must be under `PDK_ROOT`, with ngspice 45, xschem, Magic and the `signoff` command on the path. Python packages come from `requirements.txt` into `build/venv`.
+The kit must be under `PDK_ROOT`, with ngspice 45, xschem, Magic, Verilator, a C++ compiler and the `signoff` command on the path. Python packages come from `requirements.txt` into `build/venv`.
 
 ```
 make pulse    # simulates the whole generator at typical and writes doc/pulse_tt.png
 make check    # the tests and the sign-off, which .ci/run calls
 ```
 
-`make check` runs the tests of the measurement code, netlists the schematics, draws the core (`make layout`) and runs `signoff run` on each configuration in `signoff/`. `signoff` is the project's sign-off tool and is needed to build and check the design. The last line it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints. On 8 cores `.ci/run` took 19 minutes in that run (01:39:48 to 01:58:31), most of it in the 30 skew samples.
+`make check` runs the tests of the measurement code and the model, netlists the schematics, draws the core (`make layout`), builds the model (`make model`) and runs `signoff run` on each configuration in `signoff/`. `signoff` is the project's sign-off tool and is needed to build and check the design. The last line it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints. On 8 cores `.ci/run` took 20 minutes in the CI run (03:37:38 to 03:57:55), most of it in the 30 skew samples and the model bench.
 
 Longer runs are make targets whose results are committed.
 
@@ -84,6 +86,8 @@ Longer runs are make targets whose results are committed.
 | `make crossings` | dline, core and pulse benches at five crossings of the supply, temperature and passive ranges | `doc/crossings.rst` |
 | `make blocks` | dline and core benches at tt | printed |
 | `make layout-png` | the drawn core through KLayout's Python (`PYTHON_EXE`) | `doc/mintx_core_layout.png` |
+| `make plots` | the datasheet's plots from the last `make signoff` and `make window` | `doc/*.png` |
+| `make model` | the real-number model through Verilator | `build/model/mintx_model` |
 
 ## Layout of the project
 
@@ -92,8 +96,9 @@ Longer runs are make targets whose results are committed.
 | xschem/ | leaf schematics and symbols |
 | spice/ | the top level `mintx`, the trim codes and the run-of-ones current |
 | layout/ | the Magic script that draws mintx_core, and the picture's script |
-| benches/ | ngspice decks, the shared bench fixture, the command benches (skew, jitter) and the sweep scripts |
-| mintx/ | measurement code: pulse figures and spectrum, bit judge, PSD, trim search, window, jitter sum |
+| model/ | the real-number SystemVerilog model, its Verilator harness and make fragment |
+| benches/ | ngspice decks, the shared bench fixture, the command benches (skew, jitter, model) and the sweep scripts |
+| mintx/ | measurement code: pulse figures and spectrum, bit judge, PSD, trim search, window, jitter sum, lobe fit, model wrapper, datasheet tables |
 | tests/ | tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, stage-delay window, crossings, plots |
+| doc/ | datasheet, design review, design failures, stage-delay window, crossings, plots |
