@@ -126,7 +126,7 @@ The plot is of the CI run's model bench at each corner. The real-number model (`
 Crossings
 ---------
 
-Each block's shortest bench also ran at five crossings of the supply, temperature and passive ranges, on the design of commit 41d7652 (``make crossings``, before the deskew resistor). The table shows the better of two codes, the nearest corner's and the one whose stage delay lies nearest 69 ps. Three crossings hold every pulse row and two miss.
+Each block's shortest bench also ran at five crossings of the supply, temperature and passive ranges, on commit 4062542 (``make crossings``). The table shows the better of two codes, the nearest corner's and the one whose stage delay lies nearest 69 ps. Three crossings hold every pulse row and two miss.
 
 .. list-table::
    :header-rows: 1
@@ -140,32 +140,32 @@ Each block's shortest bench also ran at five crossings of the supply, temperatur
    * - ss, 1.08 V, 85 C, wcs
      - 110
      - 71.6
-     - 205
-     - 5.9
+     - 206
+     - 6.0
      - missed
    * - ff, 1.32 V, -40 C, bcs
      - 001
      - 69.4
-     - 554
+     - 553
      - 10.2
      - missed
    * - ff, 1.08 V, 85 C, bcs
      - 010
      - 70.5
-     - 317
-     - 15.0
+     - 316
+     - 14.6
      - met
    * - ss, 1.08 V, -40 C, bcs
      - 110
      - 69.4
-     - 239
-     - 13.9
+     - 240
+     - 13.0
      - met
    * - ff, 1.32 V, 85 C, wcs
      - 001
      - 72.6
-     - 488
-     - 14.7
+     - 486
+     - 15.4
      - met
 
 At slow and hot the pulling lobes fall behind, so the pulse is small and push-heavy, and the core alone gives 195 mV. At fast and cold the band below 3.1 GHz stays 10.2 dB down at code 001, and code 010 (57.7 ps) gives 9.7 dB with the upper edge at 11.5 GHz (``signoff sim`` of the pulse bench at that crossing, commit 7fdedfa).

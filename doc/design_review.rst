@@ -115,7 +115,7 @@ The plan was reviewed before any circuit existed, by reading and by arithmetic o
    * - R10 skew-weights
      - Skew taken from the data edge weighs a line-common error by 3.5 and a per-stage error by 2.5, for about 4.2 ps of sigma at the old budget.
      - high
-     - Device areas set from the rebuilt budget (R5), and the search keeps only pairs inside the typical corner's stage-delay window.
+     - Device areas set from the rebuilt budget (R5), and the search keeps only pairs inside the typical corner's stage-delay window. A 55 ohm rsil at line N's input centres the skew at tt. The line-common share is now small, and the line switches and the core's gates set the skew, which stays over the row (out of reach after three designs, see the design failures).
      - ``skew`` bench, 30 samples, and the pair-search tests.
    * - R11 trim-reach
      - The untrimmed slow-to-fast ratio (1.65) exceeded a 3-bit reach of about 1.36.

@@ -3,12 +3,12 @@
 MINTX is an impulse-radio UWB pulse generator on IHP SG13G2 (sg13_lv MOS at 1.2 V, rsil resistors, cap_cmim capacitors). Every one of a 1 Gb/s return-to-zero on-off keyed stream becomes one pulse close to a fifth-derivative Gaussian, driven straight into a 50 ohm antenna port with no filter. The pulse is the sum of four lobes (positive, negative, positive, negative) from four output devices, each switched by a triangle that a NAND or NOR gate forms from two taps of a delay line. The usual all-digital generator times its triangles with fixed inverter chains, whose drift over corners glitches the pulse and lifts its sidelobes over the mask (Akdağ, "Design of Blocks for an Ultra Wideband Transceiver", §7.2 and §7.3). Here two current-starved delay lines, biased from a bench current, time the triangles instead, and each line has a 3-bit trim word. Each output device's gate is coupled to its NAND or NOR through cap_cmim and held near threshold by a diode-connected replica finger of that device, so a triangle only has to add overdrive, and the pulse keeps its amplitude at the slow corner.
 
 ```
-data ──▶ mintx_edge ──e──┬──▶ mintx_dline (N) ──bn0..bn4──┐
-(50 ohm bench source)    │      ▲ trim_n2..0               ├──▶ mintx_core ──out──┬── 150 fF pad
-                         └──▶ mintx_dline (P) ──bp0..bp4──┘   NAND A, NOR B,     ├── mintx_outbias (vdd/2)
-                                ▲ trim_p2..0                   NAND C, NOR D,     └── AC coupling ── 50 ohm
-ibias ──▶ mintx_bias ──iref_n, iref_p──▲                       MPa, MNb, MPc, MNd
-                     └──iq_p, iq_n─────────────────────────▶  (replica bias of the output gates)
+data ──▶ mintx_edge ──e──┬─(55 ohm)─▶ mintx_dline (N) ──bn0..bn4──┐
+(50 ohm bench source)    │             ▲ trim_n2..0               ├──▶ mintx_core ──out──┬── 150 fF pad
+                         └───────────▶ mintx_dline (P) ──bp0..bp4──┘   NAND A, NOR B,     ├── mintx_outbias (vdd/2)
+                                       ▲ trim_p2..0                   NAND C, NOR D,     └── AC coupling ── 50 ohm
+ibias ──▶ mintx_bias ──iref_n, iref_p──▲                              MPa, MNb, MPc, MNd
+                     └──iq_p, iq_n────────────────────────────────▶  (replica bias of the output gates)
 ```
 
 ## Ports
@@ -58,7 +58,7 @@ Figures are from `.ci/run` (`make check`) in a clean clone of commit 0aab57a wit
 
 The project adds rows of its own at the specification's limits. After 24 ones and a zero, with out and vmid at their settled all-ones levels (`pulse_ones`), the pulse holds: 249 mV, band 3.40 to 9.46 GHz and 13.0 dB below 3.1 GHz at slow, the worst corner. The net charge of a pulse on the core bench is 0.7%, -3.2% and -3.8% of its total at tt, slow and fast, against 5%.
 
-At tt the pulse peaks at 6.33 GHz, its lobes are +101, -201, +198 and -124 mV with half-widths of 49 to 58 ps (outer over inner 0.56), and the stage delay is 69.3 ps. The energy of 5.50 pJ a pulse is 0.66 pJ of standing current and 4.84 pJ of switching. The model's PSD peaks 4.7 dB under the limit at fast. Its lines at 1 and 2 GHz (the mean pulse's, recorded and not bound) reach -36.7 dBm at fast, and near 1.5 GHz the continuous PSD rises 9 to 14 dB over the indoor emission mask, which the specification does not bind. The skew samples have a mean of -0.55 ps and a sigma of 2.43 ps. Each kept code 010 or 011 on both lines, because one code step moves the skew by far more than the mismatch. A breakdown of the mismatch by block puts most of it in the line switches and in the core's tap inverters and stacks, and the row stays open as out of reach after three designs (`doc/failures.rst`). The drawn core is 64.7 by 66.3 um (4291 um2), with DRC clean and LVS matched, and it gives 404, 250 and 479 mV at tt, slow and fast on its own bench. The planted faults `nor_b_taps` (NOR B on the wrong taps, top level), `bias_mirror_m3` (the bias mirror's reference entered with m=3, which lifts the model's PSD over its limit at fast) and `md_finger_missing` (MD one finger short in the layout) fail `function_typical`, `model_psd` and LVS as they must. Every open row stands in `signoff/pending` with its reason, as do the crossings that miss (`doc/crossings.rst`: slow and hot at 193 to 205 mV with the low band 5 to 6 dB down, and fast and cold 10.2 dB down).
+At tt the pulse peaks at 6.33 GHz, its lobes are +101, -201, +198 and -124 mV with half-widths of 49 to 58 ps (outer over inner 0.56), and the stage delay is 69.3 ps. The energy of 5.50 pJ a pulse is 0.66 pJ of standing current and 4.84 pJ of switching. The model's PSD peaks 4.7 dB under the limit at fast. Its lines at 1 and 2 GHz (the mean pulse's, recorded and not bound) reach -36.7 dBm at fast, and near 1.5 GHz the continuous PSD rises 9 to 14 dB over the indoor emission mask, which the specification does not bind. The skew samples have a mean of -0.55 ps and a sigma of 2.43 ps. Each kept code 010 or 011 on both lines, because one code step moves the skew by far more than the mismatch. A breakdown of the mismatch by block puts most of it in the line switches and in the core's tap inverters and stacks, and the row stays open as out of reach after three designs (`doc/failures.rst`). The drawn core is 64.7 by 66.3 um (4291 um2), with DRC clean and LVS matched, and it gives 404, 250 and 479 mV at tt, slow and fast on its own bench. The planted faults `nor_b_taps` (NOR B on the wrong taps, top level), `bias_mirror_m3` (the bias mirror's reference entered with m=3, which lifts the model's PSD over its limit at fast) and `md_finger_missing` (MD one finger short in the layout) fail `function_typical`, `model_psd` and LVS as they must. Every open row stands in `signoff/pending` with its reason, as do the crossings that miss (`doc/crossings.rst`, `make crossings` on commit 4062542: slow and hot at 194 to 206 mV with the low band 5 to 6 dB down, and fast and cold 10.2 dB down).
 
 ![pulse and spectrum at the three corners](doc/pulse_corners.png)
 
