@@ -168,7 +168,7 @@ Each block's shortest bench also ran at five crossings of the supply, temperatur
      - 15.4
      - met
 
-At slow and hot the pulling lobes fall behind, so the pulse is small and push-heavy, and the core alone gives 195 mV. At fast and cold the band below 3.1 GHz stays 10.2 dB down at code 001, and code 010 (57.7 ps) gives 9.7 dB with the upper edge at 11.5 GHz (``signoff sim`` of the pulse bench at that crossing, commit 7fdedfa).
+At slow and hot the pulling lobes fall behind, so the pulse is small and push-heavy, and the core alone gives 195 mV. A line's even and odd windows differ there by 6.4 ps, against 3.3 ps at tt and -0.9 ps at fast and cold (dline bench). At fast and cold the band below 3.1 GHz stays 10.2 dB down at code 001, and code 010 (57.7 ps) gives 9.7 dB with the upper edge at 11.5 GHz (``signoff sim`` of the pulse bench at that crossing, commit 7fdedfa).
 
 Area
 ----
@@ -180,4 +180,4 @@ The drawn core measures 64.7 by 66.3 um (4291 um², the sign-off area figure). I
 Open items
 ----------
 
-The skew row is out of reach in this design. Over 30 samples the skew at each sample's best code is -0.55 ps ± 7.3 ps at 3σ, against 5 ps. The line switches and the core's tap inverters and stacks set it, and halving the switch share needs four times the lines' switch area and current (design failures, line mismatch). Two crossings outside the specification's corners miss the pulse rows (slow and hot, and fast and cold), as recorded in the crossings document. The BPSK polarity input and the pulse-position mode are later work.
+The skew row is out of reach in this design. Over 30 samples the skew at each sample's best code is -0.55 ps ± 7.3 ps at 3σ, against 5 ps. The line switches and the core's tap inverters and stacks set it, and halving the switch share needs four times the lines' switch area and current (design failures, line mismatch). Two crossings outside the specification's corners miss the pulse rows (slow and hot, and fast and cold). The pushing lobes take a line's even windows and the pulling lobes its odd ones, and the difference between the two drifts by about 7 ps from the cold crossing to the hot one, which the steep lobes turn into a push-heavy pulse when hot and a pull-heavy one when cold (design failures, push against pull). The BPSK polarity input and the pulse-position mode are later work.

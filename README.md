@@ -58,7 +58,7 @@ Figures are from `.ci/run` (`make check`) in a clean clone of commit 0aab57a wit
 
 The project adds rows of its own at the specification's limits. After 24 ones and a zero, with out and vmid at their settled all-ones levels (`pulse_ones`), the pulse holds: 249 mV, band 3.40 to 9.46 GHz and 13.0 dB below 3.1 GHz at slow, the worst corner. The net charge of a pulse on the core bench is 0.7%, -3.2% and -3.8% of its total at tt, slow and fast, against 5%.
 
-At tt the pulse peaks at 6.33 GHz, its lobes are +101, -201, +198 and -124 mV with half-widths of 49 to 58 ps (outer over inner 0.56), and the stage delay is 69.3 ps. The energy of 5.50 pJ a pulse is 0.66 pJ of standing current and 4.84 pJ of switching. The model's PSD peaks 4.7 dB under the limit at fast. Its lines at 1 and 2 GHz (the mean pulse's, recorded and not bound) reach -36.7 dBm at fast, and near 1.5 GHz the continuous PSD rises 9 to 14 dB over the indoor emission mask, which the specification does not bind. The skew samples have a mean of -0.55 ps and a sigma of 2.43 ps. Each kept code 010 or 011 on both lines, because one code step moves the skew by far more than the mismatch. A breakdown of the mismatch by block puts most of it in the line switches and in the core's tap inverters and stacks, and the row stays open as out of reach after three designs (`doc/failures.rst`). The drawn core is 64.7 by 66.3 um (4291 um2), with DRC clean and LVS matched, and it gives 404, 250 and 479 mV at tt, slow and fast on its own bench. The planted faults `nor_b_taps` (NOR B on the wrong taps, top level), `bias_mirror_m3` (the bias mirror's reference entered with m=3, which lifts the model's PSD over its limit at fast) and `md_finger_missing` (MD one finger short in the layout) fail `function_typical`, `model_psd` and LVS as they must. Every open row stands in `signoff/pending` with its reason, as do the crossings that miss (`doc/crossings.rst`, `make crossings` on commit 4062542: slow and hot at 194 to 206 mV with the low band 5 to 6 dB down, and fast and cold 10.2 dB down).
+At tt the pulse peaks at 6.33 GHz, its lobes are +101, -201, +198 and -124 mV with half-widths of 49 to 58 ps (outer over inner 0.56), and the stage delay is 69.3 ps. The energy of 5.50 pJ a pulse is 0.66 pJ of standing current and 4.84 pJ of switching. The model's PSD peaks 4.7 dB under the limit at fast. Its lines at 1 and 2 GHz (the mean pulse's, recorded and not bound) reach -36.7 dBm at fast, and near 1.5 GHz the continuous PSD rises 9 to 14 dB over the indoor emission mask, which the specification does not bind. The skew samples have a mean of -0.55 ps and a sigma of 2.43 ps. Each kept code 010 or 011 on both lines, because one code step moves the skew by far more than the mismatch. A breakdown of the mismatch by block puts most of it in the line switches and in the core's tap inverters and stacks, and the row stays open as out of reach after three designs (`doc/failures.rst`). The drawn core is 64.7 by 66.3 um (4291 um2), with DRC clean and LVS matched, and it gives 404, 250 and 479 mV at tt, slow and fast on its own bench. The planted faults `nor_b_taps` (NOR B on the wrong taps, top level), `bias_mirror_m3` (the bias mirror's reference entered with m=3, which lifts the model's PSD over its limit at fast) and `md_finger_missing` (MD one finger short in the layout) fail `function_typical`, `model_psd` and LVS as they must. Every open row stands in `signoff/pending` with its reason, as do the two crossings that miss (`doc/crossings.rst`, `make crossings` on commit 4062542: slow and hot at 194 to 206 mV with the low band 5 to 6 dB down, and fast and cold 10.2 dB down). Push against pull follows the difference between a line's even and odd windows, which drifts by about 7 ps over temperature, and after three trials both crossings stand as out of reach (`doc/failures.rst`).
 
 ![pulse and spectrum at the three corners](doc/pulse_corners.png)
 
