@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and by arithmetic on ideal waveforms. A second reading of the plan and the specification later added R1 and R2. The first transistor-level cut was then read from its netlists and from its pulse, dline and core benches at tt, slow and fast, and the plan was changed. R3 to R13 are the failing cases of that reading. Each case below gives the failing case found, its severity, the fix now in the design, and the bench or test of this project that covers it. "Not yet" names the part still to be built, which also stands in ``signoff/pending``. Figures in the failing cases of DR1 to R2 are the reviewers' arithmetic on ideal waveforms, not simulations, and those of R3 to R13 are schematic runs of the first cut. Figures in the last column are from the sign-off run quoted in the README.
+The plan was reviewed before any circuit existed, by reading and by arithmetic on ideal waveforms. A second reading of the plan and the specification later added R1 and R2. The first transistor-level cut was then read from its netlists and from its pulse, dline and core benches at tt, slow and fast, and the plan was changed. R3 to R13 are the failing cases of that reading. Each case below gives the failing case found, its severity, the fix now in the design, and the bench or test of this project that covers it. Figures in the failing cases of DR1 to R2 are the reviewers' arithmetic on ideal waveforms, not simulations, and those of R3 to R13 are schematic runs of the first cut. Figures in the last column are from the sign-off run quoted in the README.
 
 .. list-table::
    :header-rows: 1
