@@ -7,7 +7,7 @@ import numpy as np
 from benches.benchlib import ROOT, deck, environment, fixture, ngspice
 from mintx import model
 from mintx.lobes import model_params
-from mintx.psd import STEP, continuous_psd, line_levels, mask_margin, prbs10
+from mintx.psd import PSD_LIMIT, STEP, continuous_psd, line_levels, mask_margin, prbs10
 from mintx.pulse import pulse_figures
 from mintx.waveform import WaveformError, read_wrdata
 
@@ -15,7 +15,6 @@ BINARY = ROOT / "build/model/mintx_model"
 T_EDGE = 20e-9
 T_BIT = 1e-9
 PRBS_BITS = 1024
-PSD_LIMIT = -41.3
 TAPS = ("bn0", "bn1", "bn2", "bn3", "bp1", "bp2", "bp3", "bp4")
 ISOLATED = [0, 0, 1, 0, 0, 0, 0, 0]
 
@@ -75,11 +74,6 @@ wrdata core.txt i(vprobe) v(out) v(out_load)
 .endc""")
 
 
-def model_record(folder, params_path, bits, tag):
-    t, v = model.run(BINARY, params_path, bits, folder / f"model_{tag}.f64")
-    return t, v
-
-
 def main():
     _, _, folder = environment()
     if not BINARY.exists():
@@ -101,10 +95,10 @@ def main():
     model.write_params(params_path, params)
 
     # model: one isolated one, then the PRBS record
-    t_model, v_model = model_record(folder, params_path, ISOLATED, "isolated")
+    t_model, v_model = model.run(BINARY, params_path, ISOLATED, folder / "model_isolated.f64")
     isolated = pulse_figures(t_model, v_model, ISOLATED.index(1) * T_BIT)
     bits = prbs10(PRBS_BITS)
-    t_prbs, v_prbs = model_record(folder, params_path, bits, "prbs")
+    t_prbs, v_prbs = model.run(BINARY, params_path, bits, folder / "model_prbs.f64")
     freq, psd = continuous_psd(t_prbs, v_prbs, T_BIT, 0.0, PRBS_BITS)
     lines_freq, lines = line_levels(t_prbs, v_prbs, T_BIT, 0.0, PRBS_BITS, f_max=12e9)
     mask, mask_freq = mask_margin(freq, psd)

@@ -2,14 +2,12 @@
 
 import argparse
 import csv
-import re
 import sys
 import tomllib
 from pathlib import Path
 
-from mintx.window import CODES, stage_delay, sweep
+from mintx.window import CODES, CORNERS, printed_figures, stage_delay, sweep
 
-CORNERS = ("tt", "slow", "fast")
 CONFIGS = {"mintx": "signoff/mintx.toml", "mintx_core": "signoff/mintx_core.toml"}
 MODEL_ROWS = ("model_psd", "model_agreement")
 
@@ -60,19 +58,15 @@ def status(row, values):
 
 
 def printed(folder):
-    """Every 'name = number' line of a run folder's logs."""
-    figures = {}
-    for name in ("run.log", "post.log", "command.log"):
-        log = Path(folder) / name
-        if log.is_file():
-            figures.update(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", log.read_text(), re.M))
+    figures = printed_figures(folder)
     if not figures:
         raise ValueError(f"{folder} holds no printed figures")
-    return {name: float(value) for name, value in figures.items()}
+    return figures
 
 
-def list_table(title, header, rows, note):
-    out = [title, "-" * len(title), "", note, "", ".. list-table::", "   :header-rows: 1", ""]
+def list_table(title, header, rows, note, widths=None):
+    out = [title, "-" * len(title), "", note, "", ".. list-table::", "   :header-rows: 1"]
+    out += [f"   :widths: {widths}", ""] if widths else [""]
     for cells in [header] + rows:
         out.append(f"   * - {cells[0]}")
         out += [f"     - {cell}" for cell in cells[1:]]
@@ -160,23 +154,17 @@ def table(run, label):
             by_corner = {where: value for where, value, _ in found}
             if row.get("samples"):
                 typical = "mean ± 3σ"
-                low, high = number(min(numbers)), number(max(numbers))
             else:
                 typical = number(by_corner["tt"]) if "tt" in by_corner else ""
-                low, high = number(min(numbers)), number(max(numbers))
+            low, high = number(min(numbers)), number(max(numbers))
             netlists = {netlist for _, _, netlist in found}
             lines.append([name, row.get("about", ""), limit_text(row), low, typical, high, row.get("unit", ""),
                           source(name, config, netlists), status(row, numbers)])
 
-    out = ["Electrical characteristics", "--------------------------", "",
-           f"Written by ``python3 -m mintx.characteristics`` from {label}. Min and max are over tt, slow and fast,",
-           "each at its own trim code, except where a row names one corner or its samples.", "",
-           ".. list-table::", "   :header-rows: 1", "   :widths: 14 34 9 8 8 8 7 14 8", ""]
     header = ["row", "condition", "limit", "min", "typ (tt)", "max", "unit", "source", "status"]
-    for cells in [header] + lines:
-        out.append(f"   * - {cells[0]}")
-        out += [f"     - {cell}" for cell in cells[1:]]
-    return "\n".join(out) + "\n"
+    note = (f"Written by ``python3 -m mintx.characteristics`` from {label}. Min and max are over tt, slow and fast,\n"
+            "each at its own trim code, except where a row names one corner or its samples.")
+    return list_table("Electrical characteristics", header, lines, note, widths="14 34 9 8 8 8 7 14 8")
 
 
 def main(argv=None):

@@ -1,11 +1,9 @@
 import numpy as np
 from scipy.optimize import least_squares
 
-from mintx.pulse import LOBE_NAMES, find_lobes
+from mintx.pulse import LOBE_NAMES, NS, STEP, find_lobes
 from mintx.waveform import WaveformError, as_record, require_span, uniform
 
-STEP = 1e-12
-NS = 1e-9
 SHAPE_RANGE = (1.0, 6.0)
 WIDTH_RANGE = (2e-12, 150e-12)
 DELAY_RANGE = 25e-12
@@ -13,7 +11,7 @@ FIELDS = ("delay_s", "rise_s", "fall_s", "amp_a", "shape")
 
 
 def lobe(t, delay, rise, fall, amp, shape):
-    """One lobe of output current: a power of the gate triangle above its threshold."""
+    """One lobe of output current: a power of a half cosine, rounded at its tip like the device current."""
     phase = np.where(t <= delay, (delay - t) / rise, (t - delay) / fall)
     return amp * np.where(phase < 1, np.cos(np.pi / 2 * np.clip(phase, 0, 1)), 0) ** shape
 

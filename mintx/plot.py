@@ -8,13 +8,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from mintx.psd import MASK  # noqa: E402
+from mintx.psd import MASK, PSD_LIMIT  # noqa: E402
 from mintx.pulse import NS, pulse_spectrum  # noqa: E402
 from mintx.waveform import WaveformError, read_value, read_wrdata, uniform  # noqa: E402
-from mintx.window import CODES, stage_delay, sweep  # noqa: E402
-
-CORNERS = ("tt", "slow", "fast")
-PSD_LIMIT = -41.3
+from mintx.window import CODES, CORNERS, stage_delay, sweep  # noqa: E402
 
 
 def load_pulse(folder):

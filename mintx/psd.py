@@ -6,6 +6,9 @@ LOAD = 50.0
 STEP = 1e-12
 BIN = 1e6
 
+# the specification's bound on the model's PRBS spectrum, dBm/MHz
+PSD_LIMIT = -41.3
+
 # indoor UWB emission mask in dBm/MHz, each level from its lower edge up
 MASK = ((0.0, -41.3), (0.96e9, -75.3), (1.61e9, -53.3), (1.99e9, -51.3), (3.1e9, -41.3), (10.6e9, -51.3))
 

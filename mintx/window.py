@@ -83,7 +83,7 @@ def shrink(low, high, taus):
 def printed_figures(folder):
     """Every 'name = number' line that a run printed, its post script's lines included."""
     figures = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         log = Path(folder) / name
         if log.is_file():
             figures.update(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", log.read_text(), re.M))
