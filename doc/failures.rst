@@ -79,7 +79,13 @@ Extraction unbalanced push against pull at slow
    The extracted core carries 9 to 16 fF of wiring on the NAND and NOR outputs against 2 fF estimated, and the NOR's series PMOS stack loses most at slow. The net charge of a pulse went from 9.6% (schematic) to 26.8% (extracted) at slow, and was 12.7% at tt. Raising the pull replicas' current to 6 and 8 uA left it at 24.9%, because the idle level barely moves the lobes. Wider NOR stacks (16 and 10.5 um) made the corners track (-8.9%, -10.1% and -14.4% at tt, slow and fast), and cutting the pull devices from 20 and 13 units to 17 and 11 centred them at 0.8%, -3.1% and -4.1% (core bench, extracted).
 
 Line mismatch larger than its budget
-   The first cut gave a skew sigma of 1.94 ps over 30 samples. The second design, whose 30 samples in the sign-off run of commit 41d7652 gave a mean of 3.16 ps and a sigma of 2.59 ps, kept code 010 or 011 on both lines in every sample, because one code moves the skew by far more than the mismatch. A third round measured the sources apart. Each block, or group of devices, was given its mismatch alone (the kit's ``mm_ok`` off everywhere else) over eight seeds at code 010, tt, with the extracted core. The skew sigma came to 1.90 ps from the line switches, 1.63 ps from the core (its first tap inverters 0.78 ps, second inverters 0.53 ps and NAND and NOR stacks 0.49 ps on the schematic), 0.45 ps from the tap buffers, 0.37 ps from the starving devices, 0.20 ps from the reference stacks and 0.14 ps from the bias block. With the kit's length and width spreads set to zero the switch share stayed at 2.09 ps, so threshold and mobility set it. A stage's delay follows its switch's threshold on a starved input ramp, and a larger switch loads that ramp as much as it lowers the threshold spread, so only more current for each unit of area helps. Switches of twice the width with 1.45 times the current (stage delay back at 69 ps) gave 2.29 ps, and first tap inverters of twice the width gave 1.09 ps against 1.15 ps. Halving the switch share needs four times the switch area and four times the lines' current. The round did fix the mean. Line N now starts through a 55 ohm rsil deskew resistor, which takes the skew at nominal from 3.74 ps to near zero, and 30 samples then gave a mean of -0.55 ps and a sigma of 2.43 ps (-7.8 to 6.7 ps, ``signoff sim`` of the skew bench on the commit that adds the resistor). The row stays open as out of reach with this figure.
+   The first cut gave a skew sigma of 1.94 ps over 30 samples. The second design, whose 30 samples in the sign-off run of commit 41d7652 gave a mean of 3.16 ps and a sigma of 2.59 ps, kept code 010 or 011 on both lines in every sample, because one code moves the skew by far more than the mismatch. A third round measured the sources apart. Each block, or group of devices, was given its mismatch alone (the kit's ``mm_ok`` off everywhere else) over eight seeds at code 010, tt, with the extracted core (scratch ngspice runs of the skew bench's deck on commit 5807547's netlists, schematic except the core). The skew sigma came to 1.90 ps from the line switches, 1.63 ps from the core (its first tap inverters 0.78 ps, second inverters 0.53 ps and NAND and NOR stacks 0.49 ps on the schematic), 0.45 ps from the tap buffers, 0.37 ps from the starving devices, 0.20 ps from the reference stacks and 0.14 ps from the bias block. With the kit's length and width spreads set to zero the switch share stayed at 2.09 ps, so threshold and mobility set it. A stage's delay follows its switch's threshold on a starved input ramp, and a larger switch loads that ramp as much as it lowers the threshold spread, so only more current for each unit of area helps. Switches of twice the width with 1.45 times the current (stage delay back at 69 ps) gave 2.29 ps, and first tap inverters of twice the width gave 1.09 ps against 1.15 ps. Halving the switch share needs four times the switch area and four times the lines' current. The round did fix the mean. Line N now starts through a 55 ohm rsil deskew resistor, which takes the skew at nominal from 3.74 ps to near zero, and 30 samples then gave a mean of -0.55 ps and a sigma of 2.43 ps (-7.8 to 6.7 ps, ``signoff sim`` of the skew bench on the commit that adds the resistor). The row stays open as out of reach with this figure.
 
 Push against pull drifts with temperature at the crossings
    In ``make crossings`` on commit 4062542, at ss, 1.08 V and 85 C the pulling lobes fall behind (B -84 mV and D -32 mV against C +122 mV, whole circuit at code 110), so the pulse is push-heavy and the band below 3.1 GHz is only 6.0 dB down. At ff, 1.32 V and -40 C the pulling lobes are the wide ones (68 and 62 ps against 50 and 43 ps), and the band is 10.2 dB down. The cause is in the windows. A and C take the windows that start on an even tap and B and D those that start on an odd tap, and a line's two kinds of window differ by 3.3 ps at tt, 6.4 ps at the hot crossing and -0.9 ps at the cold one (dline bench). Three trials were run with ``signoff sim``. A shorter stage delay at the cold crossing (code 010, 57.7 ps, commit 7fdedfa) gave 9.7 dB with the upper edge at 11.5 GHz. The other two each changed one netlist in a copy of commit 345277a. PMOS starving devices 5% wider moved the difference at tt by only 0.2 ps, so the starving currents do not carry it. A tap pull-down of 5 um instead of 3.5 um took it to 0.9 ps at tt, 4.1 ps hot and -2.7 ps cold, so the tap buffers set it, but the drift of about 7 ps over temperature stayed, and at tt the pulse turned pull-heavy (B -215 mV and C +162 mV, 3.7 dB below 3.1 GHz). The lobes are so steep in their windows that 2.4 ps of window moves push against pull by a quarter, and the output devices were balanced with the 3.3 ps in place. Holding both crossings needs windows of one kind for every lobe or lobes far less steep in their windows, which is a new core and line, so both crossings stay open as out of reach with the figures of commit 4062542. The trial changes were not kept.
+
+Model lobes with a cusp at the tip
+   The model's first lobe was a power of a triangle, the current of a device driven past threshold by an ideal triangle. Fitted to the core's current into out at tt, its sharp tips left 5.5% rms error against the rounded current. A first fit with free widths up to 300 ps and delays free by 50 ps also let lobe D slide onto lobe C's time. A power of a half cosine, rounded at its tip, fits to 2.4% on that record (design run on the tt model bench record of commit 7fdedfa, 2.7% in the CI run), and the fit now starts from each lobe's own half-height times with widths up to 150 ps and delays free by 25 ps. The model's peak frequency is then within 0.2% of the transistors' at tt.
+
+Second fault too weak at m=2
+   The planted bias fault first gave the mirror's reference m=2, which halves the lines' current. The model's PSD at fast rose only to -41.85 dBm/MHz, under the -41.3 limit, so the fault would not have been caught (design run on a scratch copy of the bias netlist, commit 7fdedfa). The planted fault uses m=3, which gave -39.6 dBm/MHz there.
