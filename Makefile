@@ -70,7 +70,7 @@ blocks: netlist $(VENV)/ready
 # Codes outside the window miss rows, so the sweep's exit status is left to mintx.window.
 window: netlist $(VENV)/ready
 	-signoff sim signoff/mintx.toml dline pulse --corner tt,slow,fast --at code_at=0,1,2,3,4,5,6,7 -j 8 --out build/window
-	python3 -m mintx.window build/window doc/tau_window.rst
+	python3 -m mintx.window build/window doc/tau_window.rst --label "commit $$(git rev-parse --short HEAD)"
 
 # the core's mean current into out in a long run of ones, which the pulse_ones bench feeds as DC.
 # A missed row of the core bench must not stop the file; benches/ones.py fails on a missing figure.

@@ -1,8 +1,8 @@
 Stage-delay window
 ==================
 
-Written by ``python3 -m mintx.window`` from ``make window``: the dline bench on the schematic, the pulse
-bench on the whole circuit with the extracted core. Both lines run at one code.
+Written by ``python3 -m mintx.window`` from ``make window`` on commit b3c52c6: the dline bench on the schematic,
+the pulse bench on the whole circuit with the extracted core. Both lines run at one code.
 The stage delay is the mean of the two lines', from the dline bench. A window edge marked open
 is the last code swept, where every pulse row still passed.
 

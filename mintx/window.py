@@ -129,6 +129,7 @@ def main(argv=None):
     parser.add_argument("output", type=Path, help="reStructuredText table to write")
     parser.add_argument("--limits", type=Path, default=Path("signoff/mintx.limits.toml"))
     parser.add_argument("--corners", default=",".join(CORNERS), help="corners swept, with commas between them")
+    parser.add_argument("--label", required=True, help="the design that ran, named in the report")
     args = parser.parse_args(argv)
 
     limits = pulse_limits(args.limits)
@@ -148,7 +149,7 @@ def main(argv=None):
             lines.append((corner, taus, pulses, low, high, closed_low, closed_high, inner_low, inner_high, best))
     except (ValueError, KeyError) as err:
         sys.exit(f"window: {err}")
-    args.output.write_text(report(lines))
+    args.output.write_text(report(lines, args.label))
     for corner, _, _, low, high, _, _, inner_low, inner_high, best in lines:
         print(f"{corner}: window {low:.2f} to {high:.2f} ps, {less(inner_low, inner_high)}, nearest code {best}")
 
@@ -159,10 +160,10 @@ def less(inner_low, inner_high):
     return "empty less one LSB"
 
 
-def report(lines):
+def report(lines, label):
     out = ["Stage-delay window", "==================", "",
-           "Written by ``python3 -m mintx.window`` from ``make window``: the dline bench on the schematic, the pulse",
-           "bench on the whole circuit with the extracted core. Both lines run at one code.",
+           f"Written by ``python3 -m mintx.window`` from ``make window`` on {label}: the dline bench on the schematic,",
+           "the pulse bench on the whole circuit with the extracted core. Both lines run at one code.",
            "The stage delay is the mean of the two lines', from the dline bench. A window edge marked open",
            "is the last code swept, where every pulse row still passed.", ""]
     for corner, taus, pulses, low, high, closed_low, closed_high, inner_low, inner_high, best in lines:
