@@ -61,6 +61,7 @@ def transient(folder, vdd, path):
     nodes = [output for _, _, output, _, _ in path] + ["xdut.xcore.gd", "out_load"]
     probes = " ".join(f"v({node})" for node in dict.fromkeys(nodes))
     ngspice(folder, "edges", bench(f"""
+vpol pol_src 0 0
 vdata data_src 0 pulse(0 {{vdd}} 19.96875n 62.5p 62.5p 437.5p 1u)
 .control
 tran 10p 21n 19.5n
@@ -100,6 +101,7 @@ def clamp_sources(held):
 
 def trip_level(folder, name, forced, output, held, vdd):
     ngspice(folder, f"dc_{name}", bench(f"""
+vpol pol_src 0 0
 vdata data_src 0 {{vdd}}
 vforce {forced} 0 0
 {clamp_sources(held)}.control
@@ -122,6 +124,7 @@ wrdata dc_{name}.txt v({output})
 
 def noise_parts(folder, name, forced, output, held, level):
     ngspice(folder, f"noise_{name}", bench(f"""
+vpol pol_src 0 0
 vdata data_src 0 {{vdd}}
 vforce {forced} 0 dc {level:.6f} ac 1
 {clamp_sources(held)}.control

@@ -22,6 +22,7 @@ ISOLATED = [0, 0, 1, 0, 0, 0, 0, 0]
 def whole_circuit():
     probes = " ".join(["v(out_load)", "v(out)"] + [f"v(xdut.{tap})" for tap in TAPS])
     return deck("mintx model: whole circuit, one isolated one", fixture() + f"""
+vpol pol_src 0 0
 vdata data_src 0 pulse(0 {{vdd}} 19.96875n 62.5p 62.5p 437.5p 1u)
 .save {probes}
 .control
