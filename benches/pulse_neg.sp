@@ -15,5 +15,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata pulse.txt v(out_load)
 echo "t_edge = 20e-9" > pulse_edge.txt
+echo "polarity = -1" > pulse_polarity.txt
 .endc
 .end

@@ -89,3 +89,15 @@ Model lobes with a cusp at the tip
 
 Second fault too weak at m=2
    The planted bias fault first gave the mirror's reference m=2, which halves the lines' current. The model's PSD at fast rose only to -41.85 dBm/MHz, under the -41.3 limit, so the fault would not have been caught (design run on a scratch copy of the bias netlist, commit 7fdedfa). The planted fault uses m=3, which gave -39.6 dBm/MHz there.
+
+Series pull-ups in the opener of the polarity sets
+   The first two-set triangle generator shared each tap's first inverter between the sets and gated each set in a NOR2 or NAND2 second stage. The NAND openers then rose through two PMOS in series, and at slow lobe C's window closed almost as it opened (core bench, schematic: 177 mV at slow, 323 mV at tt). Each tap now drives two identical first-stage NAND2s, one for each set, and the NAND openers are gated there, so every critical edge runs through a single PMOS or an NMOS pair.
+
+Enable devices on the gate node
+   Putting each set's hold and release behind its own enable PMOS (or NMOS) left the disabled set's release on, because its inputs sit at the closed level, and that hung the enable device's drain on the gate node. Every release slowed to about half its speed and lobe D fell to -75 mV at tt. The closer of each set now drives two second stages, one for the stack, held at the closed level, and one for the release gate, held off, so a disabled set's release is off and no enable device is needed. The holds of the two sets are in series.
+
+Release gate too slow to turn off
+   With a 0.5 um pull-up in the release-gate NAND2 of lobe C, the release gate took 0.5 ns to rise after the return edge, so the release still conducted at the next window and lobe C fell to 123 mV at slow. The pull-up is 3 um again.
+
+Drawn polarity core slower than its schematic
+   The first drawing of the two-set core (74.5 by 134 um, DRC clean, LVS matched) put 13 to 25 fF of wire on the chain outputs, against a few femtofarads of gate. In its extracted netlist the NOR openers came 30 to 40 ps late and the NAND closers 40 ps late, lobe D fell to -17 mV at tt, and the core bench gave 306, 164 and 405 mV at tt, slow and fast with the net charge at +88% at tt (``signoff run signoff/mintx_core.toml``). The second stages must be sized against the extracted wire, or the rows laid so that the chain outputs are short, before the core can replace the drawn OOK core.
