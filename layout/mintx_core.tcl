@@ -374,7 +374,7 @@ proc terminals {pair nf} {
 }
 
 # a row of logic: NMOS along the vss rail, PMOS along the vdd rail beyond, nets on M2 tracks between
-# A column is {gate pmos {s d} nmos {s d}}, either device may be ""; exits maps a net to the u where it
+# A column is {gate pmos {s d} nmos {s d} ?at?}, either device may be "", at the least u of its left edge; exits maps a net to the u where it
 # leaves the row on M4, or to pin. Columns share the 0.51 um S/D grid, so a PMOS and an NMOS column
 # can meet at one u: the PMOS net there takes the higher track.
 proc row {columns base u0 rail exits {mirror 0}} {
@@ -388,7 +388,8 @@ proc row {columns base u0 rail exits {mirror 0}} {
     set placed {}
     set gaps {}
     foreach column $columns {
-        lassign $column gate pname ppair nname npair
+        lassign $column gate pname ppair nname npair at
+        if {$at ne ""} { set u [expr {max($u, $at)}] }
         if {$gate eq "gap"} {
             lappend gaps [expr {$u + $pname / 2.0 - $gap_column / 2}]
             set u [expr {$u + $pname}]
@@ -405,7 +406,7 @@ proc row {columns base u0 rail exits {mirror 0}} {
             set right [expr {max($right, $nf * 0.255 + 0.405 + $off)}]
             set w [expr {double($wtot) / $nf}]
             if {$dev eq $pname} { set wp [expr {max($wp, $w)}] } else { set wn [expr {max($wn, $w)}] }
-            set order [terminals $pair $nf]
+            set order [expr {[llength $pair] > 2 ? $pair : [terminals $pair $nf]}]
             lappend nets [expr {$mirror ? [lreverse $order] : $order}]
         }
         set U [expr {$u + $left}]
@@ -603,42 +604,129 @@ proc nor2 {G prefix a b y m} {
 
 # taps of each set (open, close) and the enable of each set
 set taps {A {{bn0 bn1} {bn3 bn4}} C {{bn2 bn3} {bn1 bn2}} B {{bp1 bp2} {bp2 bp3}} D {{bp3 bp4} {bp0 bp1}}}
-set dummies {A {bn0 bn4} D {bp4 bp0}}
+set dummies {C {bn0 bn4} B {bp4 bp0}}
 set enable {polb pold}
 
-# the tap chains of set s of gate G, from the close chain to the open chain's output
-proc chains {G s} {
+# the tap chains of set s of gate G as runs of columns: the three second stages, and the first stages by tap
+proc stages {G s} {
     global size taps dummies enable
     set g [string tolower $G]
     set X $g$s
     lassign [lindex [dict get $taps $G] $s] open close
     set e [lindex $enable $s]
     set f [lindex $enable [expr {1 - $s}]]
-    set columns [nand ${X}c $close vdd ${X}cx ${X}cm]
+    dict set first $close [nand ${X}c $close vdd ${X}cx ${X}cm]
     if {$G in {A C}} {
-        lappend columns {*}[nor2 $G ${X}cs ${X}cx $f ${g}c$s ${X}csm]
-        lappend columns {*}[nand2 $G ${X}cr ${X}cx $e ${g}r$s ${X}crm]
-        lappend columns {*}[nand ${X}o $open $e ${X}ox ${X}om]
+        dict set run c [nor2 $G ${X}cs ${X}cx $f ${g}c$s ${X}csm]
+        dict set run r [nand2 $G ${X}cr ${X}cx $e ${g}r$s ${X}crm]
+        dict set first $open [nand ${X}o $open $e ${X}ox ${X}om]
         set size(M${X}o2P) $size(${G}_o2P)
         set size(M${X}o2N) $size(${G}_o2N)
-        lappend columns [list ${X}ox M${X}o2P [list vdd ${g}o$s] M${X}o2N [list vss ${g}o$s]]
+        dict set run o [list [list ${X}ox M${X}o2P [list vdd ${g}o$s] M${X}o2N [list vss ${g}o$s]]]
     } else {
-        lappend columns {*}[nand2 $G ${X}cs ${X}cx $e ${g}c$s ${X}csm]
-        lappend columns {*}[nor2 $G ${X}cr ${X}cx $f ${g}r$s ${X}crm]
-        lappend columns {*}[nand ${X}o $open vdd ${X}ox ${X}om]
-        lappend columns {*}[nand2 $G ${X}o2 ${X}ox $e ${g}o$s ${X}o2m]
+        dict set run c [nand2 $G ${X}cs ${X}cx $e ${g}c$s ${X}csm]
+        dict set run r [nor2 $G ${X}cr ${X}cx $f ${g}r$s ${X}crm]
+        dict set first $open [nand ${X}o $open vdd ${X}ox ${X}om]
+        dict set run o [nand2 $G ${X}o2 ${X}ox $e ${g}o$s ${X}o2m]
     }
-
-    # the dummy load of an end tap goes to the row's outer end; set 0 rows are drawn mirrored
     if {[dict exists $dummies $G]} {
         set tap [lindex [dict get $dummies $G] $s]
-        set dummy [nand ${tap}dum $tap vdd ${tap}dumx ${tap}dumm]
-        set columns [expr {$s ? [concat $columns $dummy] : [concat $dummy $columns]}]
+        dict set first $tap [nand ${tap}dum $tap vdd ${tap}dumx ${tap}dumm]
     }
-    return $columns
+    dict set run first $first
+    return $run
 }
 
-# the complex gate of G: set 0 stack, release and hold toward the axis, set 1 mirrored beyond
+# a run of columns mirrored in u
+proc reflect {columns} {
+    global size
+    set flipped {}
+    foreach column [lreverse $columns] {
+        lassign $column gate pname ppair nname npair
+        set new [list $gate]
+        foreach dev [list $pname $nname] pair [list $ppair $npair] {
+            if {$dev ne ""} { set pair [lreverse [terminals $pair [lindex $size($dev) 1]]] }
+            lappend new $dev $pair
+        }
+        lappend flipped $new
+    }
+    return $flipped
+}
+
+# a row laid out but not drawn
+proc sketch {columns base u0 exits} {
+    global mode
+    set was $mode
+    if {$mode eq "draw"} { set mode measure }
+    set r [row $columns $base $u0 {0 0} $exits]
+    set mode $was
+    return $r
+}
+
+proc breadth {columns} { dict get [sketch $columns 0 0 {}] end }
+
+proc align {columns u} { lset columns 0 5 $u; return $columns }
+
+# M4 drops keep clear of the supply straps
+proc blocked {u} {
+    global u_strap
+    foreach strap [array names u_strap] { if {abs($u - $u_strap($strap)) < 1.0} { return 1 } }
+    return 0
+}
+
+# the complex-gate row of G between its two chain rows: each second stage lies in the columns of the
+# device it drives and its output drops on M4 in the gap just before both; set 1 mirrors set 0 about the node
+proc floorplan {G} {
+    global u_row gap_column
+    set g [string tolower $G]
+    set devices [window $G]
+    foreach s {0 1} { set run($s) [stages $G $s] }
+    set cw [expr {$u_row + 0.4}]
+    set cc $cw
+    set window {}
+    set chain0 {}
+    foreach kind {c o r} column [lrange $devices 0 2] {
+        set start [expr {max($cw, $cc)}]
+        while {[blocked [expr {$start - $gap_column / 2}]]} { set start [expr {$start + 0.1}] }
+        set columns [dict get $run(0) $kind]
+        set start_of($kind) $start
+        set wide($kind) [breadth [list $column]]
+        set long($kind) [breadth $columns]
+        lappend window {*}[align [list $column] $start]
+        lappend chain0 {*}[align $columns $start]
+        set cw [expr {$start + $wide($kind) + $gap_column}]
+        set cc [expr {$start + $long($kind) + $gap_column}]
+    }
+
+    # node axis: clear of r0 by 0.7 um, and set 1 drops clear of the straps
+    set axis [expr {$cw - $gap_column + 0.7}]
+    set clear 0
+    while {!$clear} {
+        set clear 1
+        foreach kind {c o r} {
+            if {[blocked [expr {2 * $axis - $start_of($kind) + $gap_column / 2}]]} { set clear 0 }
+        }
+        if {!$clear} { set axis [expr {$axis + 0.1}] }
+    }
+
+    set chain1 {}
+    foreach kind {r o c} column [lrange $devices 3 5] {
+        set start [expr {2 * $axis - $start_of($kind) - $wide($kind)}]
+        lappend window {*}[align [list $column] $start]
+        lappend chain1 {*}[align [reflect [dict get $run(1) $kind]] [expr {2 * $axis - $start_of($kind) - $long($kind)}]]
+    }
+
+    set drops [dict create]
+    foreach kind {c o r} {
+        set u [expr {$start_of($kind) - $gap_column / 2}]
+        dict set drops ${g}${kind}0 $u
+        dict set drops ${g}${kind}1 [expr {2 * $axis - $u}]
+    }
+    return [dict create window $window chain0 $chain0 chain1 $chain1 first0 [dict get $run(0) first] \
+        first1 [dict get $run(1) first] drops $drops axis $axis]
+}
+
+# the complex gate of G: set 0 stack, hold and release toward the axis, set 1 mirrored beyond
 proc window {G} {
     global size
     set g [string tolower $G]
@@ -649,7 +737,6 @@ proc window {G} {
             [list ${g}c0 "" {} M${G}0S2 [list vss ${g}s0]] \
             [list ${g}o0 M${G}0H [list ${g}h $node] M${G}0S1 [list ${g}s0 $node]] \
             [list ${g}r0 M${G}0R [list $node vdd] "" {}] \
-            {gap 1.0} \
             [list ${g}r1 M${G}1R [list $node vdd] "" {}] \
             [list ${g}o1 M${G}1H [list vdd ${g}h] M${G}1S1 [list $node ${g}s1]] \
             [list ${g}c1 "" {} M${G}1S2 [list ${g}s1 vss]]]
@@ -658,7 +745,6 @@ proc window {G} {
         [list ${g}c0 M${G}0S2 [list vdd ${g}s0] "" {}] \
         [list ${g}o0 M${G}0S1 [list ${g}s0 $node] M${G}0H [list ${g}h $node]] \
         [list ${g}r0 "" {} M${G}0R [list $node vss]] \
-        {gap 1.0} \
         [list ${g}r1 "" {} M${G}1R [list $node vss]] \
         [list ${g}o1 M${G}1S1 [list $node ${g}s1] M${G}1H [list vss ${g}h]] \
         [list ${g}c1 M${G}1S2 [list ${g}s1 vdd] "" {}]]
@@ -666,7 +752,7 @@ proc window {G} {
 
 proc draw {} {
     global size cap lobe_u u_strap hold_stack d_top d_rail d_track d_jog d_cap d_stack u_gate u_dev \
-        grid gap_rep sx sy mode landing u_row u_inner pitch_port
+        grid gap_rep gap_column sx sy mode landing u_row u_inner pitch_port
 
     # columns of the floorplan, from the longest output row
     set u_end 0
@@ -736,60 +822,73 @@ proc draw {} {
     # n-well of the push-side output devices
     frame -1 1
     rect nwell [expr {$u_dev - 0.8}] [expr {-$d_rail - 0.6}] [expr {$iso_end + 0.6}] [expr {$d_rail + 0.6}]
-    # M4 port lines: set 0 chain outputs by the axis, set 1 outputs past the rows, taps and pol past the mirrors
+    # floorplans; past the mirrors and the second stages every tap has a column of its own in all chain rows,
+    # its M4 line in the gap before that column, so each tap line reads two first stages the same way
     set quadrants {A -1 1 B 1 1 C -1 -1 D 1 -1}
     set rail [list [expr {$u_inner - 0.4}] [expr {$u_strap(outer) + 0.6}]]
-    set was $mode
-    if {$mode eq "draw"} { set mode measure }
-    set u_rows 0
+    set u_first [expr {$cluster_end + 1.7}]
     foreach {G fx fy} $quadrants {
         frame $fx $fy
-        foreach s {0 1} { set u_rows [expr {max($u_rows, [dict get [row [chains $G $s] 0 $u_row $rail {}] end])}] }
-    }
-    set mode $was
-    set u_port [expr {max($cluster_end + 1.5, $u_rows + 4 * $pitch_port)}]
-    set slot [dict create]
-    foreach g {a b c d} {
-        foreach kind {o c r} i {0 1 2} {
-            dict set slot ${g}${kind}0 [expr {$u_inner + $i * $pitch_port}]
-            dict set slot ${g}${kind}1 [expr {$u_rows + 1.0 + $i * $pitch_port}]
+        set plan($G) [floorplan $G]
+        set u_first [expr {max($u_first, [dict get [sketch [dict get $plan($G) window] 0 $u_row {}] end] + 1.6)}]
+        foreach s {0 1} {
+            set u_first [expr {max($u_first, [dict get [sketch [dict get $plan($G) chain$s] 0 $u_row {}] end] + $gap_column)}]
         }
     }
+    set pitch_first [expr {[breadth [lindex [dict get $plan(A) first0] 1]] + $gap_column}]
+    set slot [dict create]
     foreach i {0 1 2 3 4} {
-        dict set slot bn$i [expr {$u_port + $i * $pitch_port}]
-        dict set slot bp$i [expr {$u_port + $i * $pitch_port}]
+        set at($i) [expr {$u_first + $i * $pitch_first}]
+        dict set slot bn$i [expr {$at($i) - $gap_column / 2}]
+        dict set slot bp$i [expr {$at($i) - $gap_column / 2}]
     }
-    dict set slot polb [expr {$u_port + 5 * $pitch_port}]
-    dict set slot pold [expr {$u_port + 6 * $pitch_port}]
+    set u_far [expr {$at(4) + $pitch_first - $gap_column}]
+    dict set slot polb [expr {$u_far + 1.2}]
+    dict set slot pold [expr {$u_far + 1.2 + $pitch_port}]
+    set chain_rail [list [lindex $rail 0] [expr {$u_far + 0.8}]]
+    foreach {G fx fy} $quadrants {
+        foreach s {0 1} {
+            set first [dict get $plan($G) first$s]
+            foreach tap [lsort [dict keys $first]] {
+                dict lappend plan($G) chain$s {*}[align [dict get $first $tap] $at([string index $tap end])]
+            }
+        }
+    }
 
-    # the gate node of every complex gate stands the same height above its coupling cap
-    if {$mode eq "draw"} { set mode measure }
-    set lift 0
+    # every gate node runs the same length of M5 to its coupling cap, a jog included where the node lies past the cap
+    set reach 0
     foreach {G fx fy} $quadrants {
         frame $fx $fy
-        set node($G) [dict get [row [window $G] 0 $u_row $rail $slot] depth n[string tolower $G]]
-        set lift [expr {max($lift, $node($G) + 1.2)}]
+        set exits [dict merge $slot [dict get $plan($G) drops]]
+        set axis [dict get $plan($G) axis]
+        set low [expr {$u_gate + 3.2}]
+        set high [expr {$u_gate + 2.69 + $cap(C$G) - 0.9}]
+        set plate($G) [expr {min(max($axis, $low), $high)}]
+        set under [dict get [sketch [dict get $plan($G) chain0] 0 $u_row $exits] vdd]
+        set node [dict get [sketch [dict get $plan($G) window] 0 $u_row $exits] depth n[string tolower $G]]
+        set length($G) [expr {$under + 2.0 + $node + abs($axis - $plate($G))}]
+        set reach [expr {max($reach, $length($G))}]
     }
-    set mode $was
 
-    # per lobe the complex gate row, then the tap chains of set 0 and of set 1
+    # per lobe the chain row of set 0, the complex gate row, the chain row of set 1
     foreach {G fx fy} $quadrants {
         frame $fx $fy
         set g [string tolower $G]
+        set exits [dict merge $slot [dict get $plan($G) drops]]
         set cap_top $lobe_u(M${G}_cap_top)
-        set r [row [window $G] [expr {$cap_top + $lift - $node($G)}] $u_row $rail $slot]
-        set u_node [lindex [dict get $r gaps] 0]
-        set side $cap(C$G)
-        if {$u_node > $u_gate + 2.69 + $side - 0.9} { error "node of $G beyond its cap" }
-        set d_node [dict get $r depth n$g]
-        stack n${g}_plate metal2 metal5 $u_node $d_node 1
-        rect m5 [expr {$u_node - 0.5}] [expr {$cap_top - 0.5}] [expr {$u_node + 0.5}] [expr {$d_node + 0.3}]
-        foreach s {0 1} {
+        set base [expr {$cap_top + 1.2 + $reach - $length($G)}]
+        foreach part {chain0 window chain1} {
+            set r [row [dict get $plan($G) $part] $base $u_row [expr {$part eq "window" ? $rail : $chain_rail}] $exits]
             lappend rails($fx) [list vss [expr {$fy * [dict get $r vss]}]] [list vdd [expr {$fy * [dict get $r vdd]}]]
-            set r [row [chains $G $s] [expr {[dict get $r vdd] + 2.0}] $u_row $rail $slot [expr {1 - $s}]]
+            set base [expr {[dict get $r vdd] + 2.0}]
+            if {$part eq "window"} { set d_node [dict get $r depth n$g] }
         }
-        lappend rails($fx) [list vss [expr {$fy * [dict get $r vss]}]] [list vdd [expr {$fy * [dict get $r vdd]}]]
         set top($G) [dict get $r vdd]
+        set u_node [dict get $plan($G) axis]
+        stack n${g}_plate metal2 metal5 $u_node $d_node 1
+        rect m5 [expr {$u_node - 0.5}] $cap_top [expr {$u_node + 0.5}] [expr {$d_node + 0.3}]
+        rect m5 [expr {min($u_node, $plate($G)) - 0.5}] [expr {$cap_top - 0.5}] \
+            [expr {max($u_node, $plate($G)) + 0.5}] [expr {$cap_top + 0.5}]
     }
 
     # pol buffer on the axis above A and B; its rails join the supplies of both sides
@@ -834,20 +933,27 @@ proc draw {} {
         stack strap_mirror_$fx metal2 metal4 $u_strap(outer) $mirror_rail($fx)
     }
 
-    # port lines
+    # port lines; the tap lines all span the same height, their pins at the upper ends
     if {$mode ne "draw"} return
     frame 1 1
+    set tap_nets {bn0 bn1 bn2 bn3 bn4 bp0 bp1 bp2 bp3 bp4}
+    set ys {}
+    foreach net $tap_nets { foreach point $landing($net) { lappend ys [lindex $point 1] } }
+    set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    foreach net $tap_nets {
+        set x [lindex $landing($net) 0 0]
+        rect m4 [expr {$x - 0.15}] $lo [expr {$x + 0.15}] $hi
+        pin $net metal4 $x [expr {$hi - 0.15}]
+    }
     foreach net [array names landing] {
+        if {$net in $tap_nets} continue
         set by [dict create]
         foreach point $landing($net) { dict lappend by [lindex $point 0] [lindex $point 1] }
         dict for {x ys} $by {
             rect m4 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
                 [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
         }
-    }
-    foreach net {bn0 bn1 bn2 bn3 bn4 bp0 bp1 bp2 bp3 bp4} {
-        lassign [lindex $landing($net) 0] x y
-        pin $net metal4 $x $y
     }
 }
 
