@@ -15,30 +15,23 @@ vss vss 0 0
 iqp 0 iq_p 4u
 iqn iq_n 0 4u
 
-* one isolated one at t0, then a run of ones from t0 + 3 ns; with pol high every tap is the
-* complement, so the same edges are a falling data edge and a run of BPSK zeros
-.param pol=0
-.param lo={pol*vdd} hi={vdd-pol*vdd} up={vdd-2*pol*vdd}
-vn0 wn0 wn0x pulse({lo} {hi} {t0+0*tau} {tedge} {tedge} {0.5n-tedge} 1n 1)
-vn0x wn0x 0 pulse(0 {up} {t0+3n+0*tau} {tedge} {tedge} {0.5n-tedge} 1n {nones})
-vn1 wn1 wn1x pulse({hi} {lo} {t0+1*tau} {tedge} {tedge} {0.5n-tedge} 1n 1)
-vn1x wn1x 0 pulse(0 {-up} {t0+3n+1*tau} {tedge} {tedge} {0.5n-tedge} 1n {nones})
-vn2 wn2 wn2x pulse({lo} {hi} {t0+2*tau} {tedge} {tedge} {0.5n-tedge} 1n 1)
-vn2x wn2x 0 pulse(0 {up} {t0+3n+2*tau} {tedge} {tedge} {0.5n-tedge} 1n {nones})
-vn3 wn3 wn3x pulse({hi} {lo} {t0+3*tau} {tedge} {tedge} {0.5n-tedge} 1n 1)
-vn3x wn3x 0 pulse(0 {-up} {t0+3n+3*tau} {tedge} {tedge} {0.5n-tedge} 1n {nones})
-vn4 wn4 wn4x pulse({lo} {hi} {t0+4*tau} {tedge} {tedge} {0.5n-tedge} 1n 1)
-vn4x wn4x 0 pulse(0 {up} {t0+3n+4*tau} {tedge} {tedge} {0.5n-tedge} 1n {nones})
-vp0 wp0 wp0x pulse({lo} {hi} {t0+0*tau} {tedge} {tedge} {0.5n-tedge} 1n 1)
-vp0x wp0x 0 pulse(0 {up} {t0+3n+0*tau} {tedge} {tedge} {0.5n-tedge} 1n {nones})
-vp1 wp1 wp1x pulse({hi} {lo} {t0+1*tau} {tedge} {tedge} {0.5n-tedge} 1n 1)
-vp1x wp1x 0 pulse(0 {-up} {t0+3n+1*tau} {tedge} {tedge} {0.5n-tedge} 1n {nones})
-vp2 wp2 wp2x pulse({lo} {hi} {t0+2*tau} {tedge} {tedge} {0.5n-tedge} 1n 1)
-vp2x wp2x 0 pulse(0 {up} {t0+3n+2*tau} {tedge} {tedge} {0.5n-tedge} 1n {nones})
-vp3 wp3 wp3x pulse({hi} {lo} {t0+3*tau} {tedge} {tedge} {0.5n-tedge} 1n 1)
-vp3x wp3x 0 pulse(0 {-up} {t0+3n+3*tau} {tedge} {tedge} {0.5n-tedge} 1n {nones})
-vp4 wp4 wp4x pulse({lo} {hi} {t0+4*tau} {tedge} {tedge} {0.5n-tedge} 1n 1)
-vp4x wp4x 0 pulse(0 {up} {t0+3n+4*tau} {tedge} {tedge} {0.5n-tedge} 1n {nones})
+* one isolated one at t0, then a run of ones from t0 + 3 ns
+vn0 wn0 wn0x pulse(0 {vdd} {t0} {tedge} {tedge} {0.5n-tedge} 1n 1)
+vn0x wn0x 0 pulse(0 {vdd} {t0+3n} {tedge} {tedge} {0.5n-tedge} 1n {nones})
+vn1 wn1 wn1x pulse({vdd} 0 {t0+1*tau} {tedge} {tedge} {0.5n-tedge} 1n 1)
+vn1x wn1x 0 pulse(0 {-vdd} {t0+3n+1*tau} {tedge} {tedge} {0.5n-tedge} 1n {nones})
+vn2 wn2 wn2x pulse(0 {vdd} {t0+2*tau} {tedge} {tedge} {0.5n-tedge} 1n 1)
+vn2x wn2x 0 pulse(0 {vdd} {t0+3n+2*tau} {tedge} {tedge} {0.5n-tedge} 1n {nones})
+vn3 wn3 wn3x pulse({vdd} 0 {t0+3*tau} {tedge} {tedge} {0.5n-tedge} 1n 1)
+vn3x wn3x 0 pulse(0 {-vdd} {t0+3n+3*tau} {tedge} {tedge} {0.5n-tedge} 1n {nones})
+vp1 wp1 wp1x pulse({vdd} 0 {t0+1*tau} {tedge} {tedge} {0.5n-tedge} 1n 1)
+vp1x wp1x 0 pulse(0 {-vdd} {t0+3n+1*tau} {tedge} {tedge} {0.5n-tedge} 1n {nones})
+vp2 wp2 wp2x pulse(0 {vdd} {t0+2*tau} {tedge} {tedge} {0.5n-tedge} 1n 1)
+vp2x wp2x 0 pulse(0 {vdd} {t0+3n+2*tau} {tedge} {tedge} {0.5n-tedge} 1n {nones})
+vp3 wp3 wp3x pulse({vdd} 0 {t0+3*tau} {tedge} {tedge} {0.5n-tedge} 1n 1)
+vp3x wp3x 0 pulse(0 {-vdd} {t0+3n+3*tau} {tedge} {tedge} {0.5n-tedge} 1n {nones})
+vp4 wp4 wp4x pulse(0 {vdd} {t0+4*tau} {tedge} {tedge} {0.5n-tedge} 1n 1)
+vp4x wp4x 0 pulse(0 {vdd} {t0+3n+4*tau} {tedge} {tedge} {0.5n-tedge} 1n {nones})
 
 * two kit inverters a tap, so the edges are real
 .subckt tapdrive in tap vdd vss
@@ -51,18 +44,13 @@ xdn0 wn0 bn0 vdrv vss tapdrive
 xdn1 wn1 bn1 vdrv vss tapdrive
 xdn2 wn2 bn2 vdrv vss tapdrive
 xdn3 wn3 bn3 vdrv vss tapdrive
-xdn4 wn4 bn4 vdrv vss tapdrive
-xdp0 wp0 bp0 vdrv vss tapdrive
 xdp1 wp1 bp1 vdrv vss tapdrive
 xdp2 wp2 bp2 vdrv vss tapdrive
 xdp3 wp3 bp3 vdrv vss tapdrive
 xdp4 wp4 bp4 vdrv vss tapdrive
-* pol through two kit inverters from a static level
-vpol wpol 0 {pol*vdd}
-xdpol wpol pol vdrv vss tapdrive
 
 * vcore reads the current that the core delivers into out
-xcore bn0 bn1 bn2 bn3 bn4 bp0 bp1 bp2 bp3 bp4 pol iq_p iq_n core vdd vss mintx_core
+xcore bn0 bn1 bn2 bn3 bp1 bp2 bp3 bp4 iq_p iq_n core vdd vss mintx_core
 vcore core out 0
 xbias out vdd vss mintx_outbias
 

@@ -39,14 +39,10 @@ xreplica_n iq_n iq_n vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xline_n e iref_n tn2 tn1 tn0 bn0 bn1 bn2 bn3 bn4 vdd_n 0 mintx_dline
 xline_p e iref_p tp2 tp1 tp0 bp0 bp1 bp2 bp3 bp4 vdd_p 0 mintx_dline
 
-* two core inputs (the first NAND2 of each gate set) and 25 um of wire on every tap
+* one core input (its first inverter) and 25 um of wire on every tap
 .subckt tapload in vdd vss
-xmpa1 out1 in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xmna1 out1 in mid1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-xmnb1 mid1 vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xmpa2 out2 in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xmna2 out2 in mid2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-xmnb2 mid2 vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xmn out in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xmp out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 cwire in vss 3.75f
 .ends
 xload_n0 bn0 vdd_load 0 tapload

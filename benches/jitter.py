@@ -1,5 +1,4 @@
-"""Jitter estimate along the path to the last lobe of each polarity: each stage's .noise at its switching
-point over its edge slew.
+"""Jitter estimate along the path to lobe D: each stage's .noise at its switching point over its edge slew.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate.
 Each stage's input is held by a bench source at the level that puts its output at mid-supply, which
@@ -10,34 +9,15 @@ its part is added in amplitude over them first.
 import os
 import re
 import sys
-from typing import NamedTuple
 
 import numpy as np
 
 from benches.benchlib import deck, environment, fixture, ngspice
-from mintx.jitter import combine, device_noise, last_lobe, worst
-from mintx.waveform import WaveformError, crossing, read_raw, read_wrdata
+from mintx.jitter import combine
+from mintx.waveform import crossing, read_raw, read_wrdata
 
-
-class Stage(NamedTuple):
-    name: str
-    forced: str
-    output: str
-    sense: int
-    held: dict
-    tied: tuple = ()
-
-
-class Polarity(NamedTuple):
-    pol: str
-    data: str
-    settled: str
-    line: str
-    nand_nor: str
-    gate: str
-    lobe: str
-    sign: int
-    stages: list
+LINE = "xdut.xline_p"
+OTHER = "xdut.xline_n"
 
 
 def core_net(name, netlist_text):
@@ -47,56 +27,25 @@ def core_net(name, netlist_text):
     return f"xdut.xcore.xtrigen_{name}"
 
 
-def before(sense):
-    """A node's level before an edge of this sense reaches it, as a fraction of vdd."""
-    return (1 - sense) // 2
-
-
-def polarity(which, netlist_text):
-    """The last lobe's path after the trigger edge of one polarity.
-
-    Each stage is its name, the forced input, the output, the sense of the output's edge, the nodes held
-    at the level they have before the edge reaches them, and the nodes tied to the forced input. The
-    held nodes are the outputs of the stages that follow; they keep the inverters after the stage under
-    test out of their high-gain region, where the operating point has no unique solution.
-    """
-    if which == "pos":
-        edge, line, tap, other, other_tap = 1, "xdut.xline_p", "xdut.bp", "xdut.xline_n", "xdut.bn"
-        names, nand_nor, gate, lobe = ("d0cx", "dr0", "dc0"), "xdut.xcore.nd", "xdut.xcore.gd", "d"
-        pol, data, settled = "0", "pulse(0 {vdd} 19.96875n 62.5p 62.5p 437.5p 1u)", "{vdd}"
-        complex_gate = "nor_d"
-    else:
-        edge, line, tap, other, other_tap = -1, "xdut.xline_n", "xdut.bn", "xdut.xline_p", "xdut.bp"
-        names, nand_nor, gate, lobe = ("a1cx", "ar1", "ac1"), "xdut.xcore.na", "xdut.xcore.ga", "a"
-        pol, data, settled = "{vdd}", "pulse({vdd} 0 19.96875n 62.5p 62.5p 437.5p 1u)", "0"
-        complex_gate = "nand_a"
-    closer, release, stack = (core_net(name, netlist_text) for name in names)
-
-    stages = [
-        Stage("edge1", "data", "xdut.xedge.eb", -edge, {"xdut.e": before(edge)}),
-        Stage("edge2", "xdut.xedge.eb", "xdut.e", edge, {f"{line}.n0": before(-edge), f"{other}.n0": before(-edge)}),
+def stages(netlist_text):
+    """name, forced input, output, sense of the output's edge after a rising data edge, and the nodes
+    held at the level they have before the edge reaches them. Those are the outputs of the stages that
+    follow; they keep the inverters after the stage under test out of their high-gain region, where the
+    operating point has no unique solution."""
+    first, second = core_net("bp4x", netlist_text), core_net("bp4y", netlist_text)
+    return [
+        ("edge1", "data", "xdut.xedge.eb", -1, {"xdut.e": 0}),
+        ("edge2", "xdut.xedge.eb", "xdut.e", 1, {f"{LINE}.n0": 1, f"{OTHER}.n0": 1}),
+        ("s0", "xdut.e", f"{LINE}.n0", -1, {f"{LINE}.n1": 0, "xdut.bp0": 0, f"{OTHER}.n1": 0, "xdut.bn0": 0}),
+        ("s1", f"{LINE}.n0", f"{LINE}.n1", 1, {f"{LINE}.n2": 1, "xdut.bp1": 1}),
+        ("s2", f"{LINE}.n1", f"{LINE}.n2", -1, {f"{LINE}.n3": 0, "xdut.bp2": 0}),
+        ("s3", f"{LINE}.n2", f"{LINE}.n3", 1, {f"{LINE}.n4": 1, "xdut.bp3": 1}),
+        ("s4", f"{LINE}.n3", f"{LINE}.n4", -1, {f"{LINE}.n5": 0, "xdut.bp4": 0}),
+        ("tap4", f"{LINE}.n4", "xdut.bp4", 1, {f"{LINE}.n5": 0, first: 1}),
+        ("gate_inv1", "xdut.bp4", first, -1, {second: 0}),
+        ("gate_inv2", first, second, 1, {"xdut.xcore.nd": 1}),
+        ("nor_d", second, "xdut.xcore.nd", -1, {}),
     ]
-    forced, sense = "xdut.e", edge
-    for index in range(5):
-        sense = -sense
-        held = {f"{line}.n{index + 1}": before(-sense), f"{tap}{index}": before(-sense)}
-        stages.append(Stage(f"s{index}", forced, f"{line}.n{index}", sense, held))
-        forced = f"{line}.n{index}"
-
-    # A forced e drives both lines. Line N is forced there too, not behind the deskew at e_n, because
-    # e_n forced against the edge inverter lost the operating point at slow.
-    stages[2].held.update({f"{other}.n1": before(edge), f"{other_tap}0": before(edge)})
-
-    # The closer drives the stack's closing input and the release gate through two second stages. The
-    # release ends the lobe (it drives the output back, the stack only lets go), so it is the path. The
-    # stack input is tied to it at the complex gate, which has no DC trip point with the stack off.
-    stages += [
-        Stage("tap4", forced, f"{tap}4", -sense, {f"{line}.n5": before(-sense), closer: before(sense)}),
-        Stage("chain1", f"{tap}4", closer, sense, {release: before(-sense), stack: before(-sense)}),
-        Stage("chain2", closer, release, -sense, {nand_nor: before(sense)}),
-        Stage(complex_gate, release, nand_nor, sense, {}, (stack,)),
-    ]
-    return Polarity(pol, data, settled, line, nand_nor, gate, lobe, -edge, stages)
 
 
 # devices of one starved stage or the dummy; every other device of the line or of mintx_bias sets the
@@ -108,88 +57,90 @@ def bench(body):
     return deck("mintx jitter stage", fixture() + body)
 
 
-def transient(folder, vdd, name, path):
-    nodes = list(dict.fromkeys([stage.output for stage in path.stages]
-                               + [node for stage in path.stages for node in stage.tied]
-                               + [path.gate, "out_load"]))
-    probes = " ".join(f"v({node})" for node in nodes)
-    ngspice(folder, f"edges_{name}", bench(f"""
-vpol pol_src 0 {path.pol}
-vdata data_src 0 {path.data}
+def transient(folder, vdd, path):
+    nodes = [output for _, _, output, _, _ in path] + ["xdut.xcore.gd", "out_load"]
+    probes = " ".join(f"v({node})" for node in dict.fromkeys(nodes))
+    ngspice(folder, "edges", bench(f"""
+vdata data_src 0 pulse(0 {{vdd}} 19.96875n 62.5p 62.5p 437.5p 1u)
 .control
 tran 10p 21n 19.5n
 set wr_singlescale
 set wr_vecnames
-wrdata edges_{name}.txt {probes}
+wrdata edges.txt {probes}
 .endc"""))
-    t, *waves = read_wrdata(folder / f"edges_{name}.txt", [f"v({node})" for node in nodes])
-    wave = dict(zip(nodes, waves))
+    t, *waves = read_wrdata(folder / "edges.txt", [f"v({node})" for node in dict.fromkeys(nodes)])
+    wave = dict(zip(dict.fromkeys(nodes), waves))
 
     slews = {}
-    for stage in path.stages:
-        found = crossing(t, wave[stage.output], vdd / 2, stage.sense, 20e-9)
+    for name, _, output, sense, _ in path:
+        found = crossing(t, wave[output], vdd / 2, sense, 20e-9)
         if found is None:
-            sys.exit(f"{name}: {stage.output} never crosses mid-supply after the data edge")
-        slews[stage.name] = found[1]
+            sys.exit(f"{output} never crosses mid-supply after the data edge")
+        slews[name] = found[1]
 
-    # the last lobe's trailing half-peak on the load sets the output device's point and slew, and the
-    # coupling network's: the gate's output and the output gate are taken at that instant
-    try:
-        time, slews[f"out_{path.lobe}"] = last_lobe(t, wave["out_load"], wave[path.gate], path.sign, 20e-9)
-    except WaveformError as error:
-        sys.exit(f"{name}: {error}")
-    levels = {node: float(np.interp(time, t, wave[node])) for node in (path.nand_nor, path.gate)}
-    slews[f"gate_{path.lobe}"] = abs(float(np.interp(time, t, np.gradient(wave[path.gate], t))))
+    # lobe D's trailing half-peak on the load sets the output device's point and slew, and the
+    # coupling network's: the NOR output and the output gate are taken at that instant. Lobe D is
+    # the load's low point nearest the peak of gd, because lobe B is the deeper one.
+    load = wave["out_load"] - wave["out_load"][t < 20e-9].mean()
+    gate_peak = t[int(np.argmax(np.where(t > 20e-9, wave["xdut.xcore.gd"], -np.inf)))]
+    near = (t > gate_peak - 50e-12) & (t < gate_peak + 100e-12)
+    tip = int(np.argmin(np.where(near, load, np.inf)))
+    found = crossing(t[tip:], load[tip:], load[tip] / 2, 1, t[tip])
+    if found is None:
+        sys.exit("lobe D has no trailing half-peak on the load")
+    time, slews["out_d"] = found
+    levels = {node: float(np.interp(time, t, wave[node])) for node in ("xdut.xcore.nd", "xdut.xcore.gd")}
+    slews["gate_d"] = abs(float(np.interp(time, t, np.gradient(wave["xdut.xcore.gd"], t))))
     return slews, levels
 
 
-def fixed_sources(path, stage):
-    held = "".join(f"vhold{index} {node} 0 {{vdd*{level}}}\n" for index, (node, level) in enumerate(stage.held.items()))
-    tied = "".join(f"vtie{index} {node} {stage.forced} 0\n" for index, node in enumerate(stage.tied))
-    return f"vpol pol_src 0 {path.pol}\nvdata data_src 0 {path.settled}\n{held}{tied}"
+def clamp_sources(held):
+    return "".join(f"vhold{index} {node} 0 {{vdd*{level}}}\n" for index, (node, level) in enumerate(held.items()))
 
 
-def trip_level(folder, name, path, stage, vdd):
-    run = f"dc_{name}_{stage.name}"
-    ngspice(folder, run, bench(f"""
-{fixed_sources(path, stage)}vforce {stage.forced} 0 0
-.control
+def trip_level(folder, name, forced, output, held, vdd):
+    ngspice(folder, f"dc_{name}", bench(f"""
+vdata data_src 0 {{vdd}}
+vforce {forced} 0 0
+{clamp_sources(held)}.control
 dc vforce 0 {vdd} 1m
 set wr_singlescale
 set wr_vecnames
-wrdata {run}.txt v({stage.output})
+wrdata dc_{name}.txt v({output})
 .endc"""))
-    level, response = read_wrdata(folder / f"{run}.txt", [f"v({stage.output})"], scale="v-sweep")
+    level, response = read_wrdata(folder / f"dc_{name}.txt", [f"v({output})"], scale="v-sweep")
     count = np.count_nonzero(np.diff(np.sign(response - vdd / 2)))
     if count != 1:
-        sys.exit(f"{run}: {stage.output} crosses mid-supply {count} times over the sweep of {stage.forced}")
+        sys.exit(f"{name}: {output} crosses mid-supply {count} times over the sweep of {forced}")
 
     # every stage on the path inverts, so its output falls as the sweep rises
     found = crossing(level, response, vdd / 2, -1)
     if found is None:
-        sys.exit(f"{run}: {stage.output} rises through mid-supply over the sweep of {stage.forced}; "
-                 "an inverting stage was expected")
+        sys.exit(f"{name}: {output} rises through mid-supply over the sweep of {forced}; an inverting stage was expected")
     return found[0]
 
 
-def noise_parts(folder, name, path, stage, level):
-    run = f"noise_{name}_{stage.name}"
-    ngspice(folder, run, bench(f"""
-{fixed_sources(path, stage)}vforce {stage.forced} 0 dc {level:.6f} ac 1
-.control
+def noise_parts(folder, name, forced, output, held, level):
+    ngspice(folder, f"noise_{name}", bench(f"""
+vdata data_src 0 {{vdd}}
+vforce {forced} 0 dc {level:.6f} ac 1
+{clamp_sources(held)}.control
 op
-noise v({stage.output}) vforce dec 20 1meg 100g 1
+noise v({output}) vforce dec 20 1meg 100g 1
 setplot noise1
 set filetype=ascii
-write {run}.raw
+write noise_{name}.raw
 .endc"""))
-    try:
-        powers = device_noise(*read_raw(folder / f"{run}.raw"))
-    except WaveformError as error:
-        sys.exit(f"{run}: {error}")
+    names, data = read_raw(folder / f"noise_{name}.raw")
+    freq = data[:, 0]
     own = bias = 0.0
-    for device, power in powers.items():
-        shared = device.startswith("xdut.xbias.") or (device.startswith(path.line + ".")
+    for column, label in enumerate(names):
+        if not label.startswith("onoise_") or label == "onoise_spectrum":
+            continue
+        device = label.split()[0][len("onoise_n."):].rsplit(".", 1)[0] if label.startswith("onoise_n.") \
+            else label.split()[0][len("onoise_"):]
+        power = np.trapezoid(data[:, column] ** 2, freq)
+        shared = device.startswith("xdut.xbias.") or (device.startswith(LINE + ".")
                                                        and not STAGE_DEVICE.search(device))
         if shared:
             bias += power
@@ -198,41 +149,28 @@ write {run}.raw
     return np.sqrt(own), np.sqrt(bias)
 
 
-def estimate(folder, vdd, name, path):
-    slews, levels = transient(folder, vdd, name, path)
-
-    parts = []
-    for stage in path.stages:
-        level = trip_level(folder, name, path, stage, vdd)
-        own, bias = noise_parts(folder, name, path, stage, level)
-        parts.append((stage.name, own, slews[stage.name], None))
-        if bias > 0:
-            parts.append((f"{stage.name}_bias", bias, slews[stage.name], "bias"))
-
-    gate, out = f"gate_{path.lobe}", f"out_{path.lobe}"
-    own, bias = noise_parts(folder, name, path, Stage(gate, path.nand_nor, path.gate, 0, {}), levels[path.nand_nor])
-    parts.append((gate, np.hypot(own, bias), slews[gate], None))
-    own, bias = noise_parts(folder, name, path, Stage(out, path.gate, "out", 0, {}), levels[path.gate])
-    parts.append((out, np.hypot(own, bias), slews[out], None))
-    return combine(parts)
-
-
 def main():
     _, netlist, folder = environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    netlist_text = netlist.read_text()
+    path = stages(netlist.read_text())
+    slews, levels = transient(folder, vdd, path)
 
-    totals, parts = {}, {}
-    for name in ("pos", "neg"):
-        totals[name], parts[name] = estimate(folder, vdd, name, polarity(name, netlist_text))
+    parts = []
+    for name, forced, output, _, held in path:
+        level = trip_level(folder, name, forced, output, held, vdd)
+        own, bias = noise_parts(folder, name, forced, output, held, level)
+        parts.append((name, own, slews[name], None))
+        if bias > 0:
+            parts.append((f"{name}_bias", bias, slews[name], "bias"))
+    own, bias = noise_parts(folder, "gate_d", "xdut.xcore.nd", "xdut.xcore.gd", {}, levels["xdut.xcore.nd"])
+    parts.append(("gate_d", np.hypot(own, bias), slews["gate_d"], None))
+    own, bias = noise_parts(folder, "out_d", "xdut.xcore.gd", "out", {}, levels["xdut.xcore.gd"])
+    parts.append(("out_d", np.hypot(own, bias), slews["out_d"], None))
 
-    _, total = worst(totals)
+    total, each = combine(parts)
     print(f"jitter_rms_ps = {total:.4f}")
-    for name in totals:
-        print(f"jitter_{name}_ps = {totals[name]:.4f}")
-    for name, each in parts.items():
-        for part, value in each.items():
-            print(f"part_{name}_{part}_ps = {value:.4f}")
+    for name, value in each.items():
+        print(f"part_{name}_ps = {value:.4f}")
 
 
 if __name__ == "__main__":

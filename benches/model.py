@@ -15,14 +15,13 @@ BINARY = ROOT / "build/model/mintx_model"
 T_EDGE = 20e-9
 T_BIT = 1e-9
 PRBS_BITS = 1024
-TAPS = ("bn0", "bn1", "bn2", "bn3", "bn4", "bp0", "bp1", "bp2", "bp3", "bp4")
+TAPS = ("bn0", "bn1", "bn2", "bn3", "bp1", "bp2", "bp3", "bp4")
 ISOLATED = [0, 0, 1, 0, 0, 0, 0, 0]
 
 
 def whole_circuit():
     probes = " ".join(["v(out_load)", "v(out)"] + [f"v(xdut.{tap})" for tap in TAPS])
     return deck("mintx model: whole circuit, one isolated one", fixture() + f"""
-vpol pol_src 0 0
 vdata data_src 0 pulse(0 {{vdd}} 19.96875n 62.5p 62.5p 437.5p 1u)
 .save {probes}
 .control
@@ -57,8 +56,7 @@ cw_iq_n iq_n 0 9f
 {sources}
 
 * vprobe reads the current that the core delivers into out
-vpol pol 0 0
-xcore {" ".join(TAPS)} pol iq_p iq_n core vdd 0 mintx_core
+xcore {" ".join(TAPS)} iq_p iq_n core vdd 0 mintx_core
 vprobe core out 0
 xoutbias out vdd 0 mintx_outbias
 cw_out out 0 4.5f

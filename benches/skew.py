@@ -43,7 +43,6 @@ def tip_times(folder, tag):
 
 def sample_deck(blocks):
     return deck("mintx skew sample", fixture(trim_file=False) + f"""
-vpol pol_src 0 0
 vdata data_src 0 pulse(0 {{vdd}} 19.96875n 62.5p 62.5p 437.5p 1u)
 .param code_n=0 code_p=0
 .save {" ".join(GATE_PROBES + TAP_PROBES)}

@@ -1,87 +1,39 @@
 # device sizes: total width (um), fingers, length (um)
-# The tap chains draw some single-gate devices of the schematic in two or more fingers, to keep the rows low.
-set size(MpolP1) {24 4 0.13}
-set size(MpolN1) {12 2 0.13}
-set size(MpolP2) {24 4 0.13}
-set size(MpolN2) {12 2 0.13}
-
-set size(nand_pa) {2 1 0.13}
-set size(nand_pb) {0.5 1 0.13}
-set size(nand_na) {1.5 1 0.13}
-set size(nand_nb) {4 2 0.13}
-
-set size(A_o2P) {2.7 1 0.13}
-set size(A_o2N) {1.35 1 0.13}
-set size(A_csPa) {1.35 1 0.13}
-set size(A_csPb) {4 2 0.13}
-set size(A_csNa) {1.35 1 0.13}
-set size(A_csNb) {0.3 1 0.13}
-set size(A_crPa) {1.5 1 0.13}
-set size(A_crPb) {0.5 1 0.13}
-set size(A_crNa) {2 1 0.13}
-set size(A_crNb) {5 2 0.13}
-
-set size(C_o2P) {6 2 0.13}
-set size(C_o2N) {3 1 0.13}
-set size(C_csPa) {2 1 0.13}
-set size(C_csPb) {8 4 0.13}
-set size(C_csNa) {3 1 0.13}
-set size(C_csNb) {0.3 1 0.13}
-set size(C_crPa) {3 1 0.13}
-set size(C_crPb) {0.5 1 0.13}
-set size(C_crNa) {3.5 2 0.13}
-set size(C_crNb) {10 4 0.13}
-
-set size(B_o2Pa) {3 1 0.13}
-set size(B_o2Pb) {1 1 0.13}
-set size(B_o2Na) {4.5 2 0.13}
-set size(B_o2Nb) {9 3 0.13}
-set size(B_csPa) {6 2 0.13}
-set size(B_csPb) {1 1 0.13}
-set size(B_csNa) {2 1 0.13}
-set size(B_csNb) {6 2 0.13}
-set size(B_crPa) {4 2 0.13}
-set size(B_crPb) {12 4 0.13}
-set size(B_crNa) {1.5 1 0.13}
-set size(B_crNb) {0.3 1 0.13}
-
-set size(D_o2Pa) {2 1 0.13}
-set size(D_o2Pb) {1 1 0.13}
-set size(D_o2Na) {3 1 0.13}
-set size(D_o2Nb) {6 2 0.13}
-set size(D_csPa) {3.9 2 0.13}
-set size(D_csPb) {1 1 0.13}
-set size(D_csNa) {1.3 1 0.13}
-set size(D_csNb) {4 2 0.13}
-set size(D_crPa) {2.6 1 0.13}
-set size(D_crPb) {8 4 0.13}
-set size(D_crNa) {1 1 0.13}
-set size(D_crNb) {0.3 1 0.13}
+set size(inv1_p) {2 1 0.13}
+set size(inv1_n) {1 1 0.13}
+set size(A_inv2_p) {2.7 1 0.13}
+set size(A_inv2_n) {1.35 1 0.13}
+set size(B_inv2_p) {6 1 0.13}
+set size(B_inv2_n) {3 1 0.13}
+set size(C_inv2_p) {6 1 0.13}
+set size(C_inv2_n) {3 1 0.13}
+set size(D_inv2_p) {3.9 1 0.13}
+set size(D_inv2_n) {1.95 1 0.13}
 
 set size(MAS1) {2.7 1 0.13}
 set size(MAS2) {2.7 1 0.13}
-set size(MAH) {0.9 1 0.13}
+set size(MAH) {0.45 1 0.13}
 set size(MAR) {7.2 2 0.13}
 set size(MBS1) {16 4 0.13}
 set size(MBS2) {16 4 0.13}
-set size(MBH) {1 1 0.13}
+set size(MBH) {0.5 1 0.13}
 set size(MBR) {6 2 0.13}
 set size(MCS1) {6 2 0.13}
 set size(MCS2) {6 2 0.13}
-set size(MCH) {2 1 0.13}
+set size(MCH) {1 1 0.13}
 set size(MCR) {16 4 0.13}
 set size(MDS1) {10.5 3 0.13}
 set size(MDS2) {10.5 3 0.13}
-set size(MDH) {0.66 1 0.13}
+set size(MDH) {0.33 1 0.13}
 set size(MDR) {3.9 1 0.13}
 
-set size(MA) {9.9 9 0.13}
-set size(MB) {8.4 14 0.13}
-set size(MC) {21 20 0.13}
-set size(MD) {6 10 0.13}
-set size(MArep) {1.1 1 0.13}
+set size(MA) {11.25 9 0.13}
+set size(MB) {10.2 17 0.13}
+set size(MC) {25 20 0.13}
+set size(MD) {6.6 11 0.13}
+set size(MArep) {1.25 1 0.13}
 set size(MBrep) {0.6 1 0.13}
-set size(MCrep) {1.05 1 0.13}
+set size(MCrep) {1.25 1 0.13}
 set size(MDrep) {0.6 1 0.13}
 set size(MAiso) {0.3 1 0.5}
 set size(MBiso) {0.3 1 1}
@@ -91,7 +43,7 @@ set size(MDiso) {0.3 1 1}
 set size(MQP) {4 1 2}
 set size(MSA) {2 1 2}
 set size(MSC) {2 1 2}
-set size(MQN) {6.86 1 2}
+set size(MQN) {8 1 2}
 set size(MSB) {4.14 1 2}
 set size(MSD) {4.14 1 2}
 
@@ -113,11 +65,8 @@ set d_track 1.2
 set d_jog 4.7
 set d_cap 5.0
 set d_stack 7.0
-set u_row 3.0
-set u_inner 0.9
-set pitch_port 0.6
-set gap_column 0.4
-set pitch_track 0.55
+set u_logic 1.5
+set pitch_logic 3.8
 set d_cluster_rail 0.9
 
 proc snap {v} { expr {round($v * 200.0) / 200.0} }
@@ -149,7 +98,6 @@ proc via {cut lower upper u d {lower_u 0.15} {lower_d 0.15} {upper_u 0.15} {uppe
 }
 proc via1 {u d args} { via via1 m1 m2 $u $d {*}$args }
 proc via2 {u d args} { via via2 m2 m3 $u $d {*}$args }
-proc via3 {u d args} { via via3 m3 m4 $u $d {*}$args }
 
 proc pin {text layer u d} {
     global sx sy mode
@@ -165,7 +113,7 @@ proc pin {text layer u d} {
 proc cell {key args} {
     global cells mode
     if {![info exists cells($key)]} {
-        if {$mode eq "draw"} { error "cell $key was not planned" }
+        if {$mode ne "plan"} { error "cell $key was not planned" }
         box 0 0 0 0
         set cells($key) [magic::gencell_makecell {*}$args]
     }
@@ -215,12 +163,12 @@ proc paddepth {name} {
 }
 
 # M1 bar over every gate pad of a device
-proc padbar {name {u1 ""} {u2 ""} {h 0.2}} {
+proc padbar {name {u1 ""} {u2 ""}} {
     set a [expr {[finger $name 0] - 0.13}]
     set b [expr {[finger $name [expr {[fingers $name] - 1}]] + 0.13}]
     if {$u1 ne ""} { set a [expr {min($a, $u1)}] }
     if {$u2 ne ""} { set b [expr {max($b, $u2)}] }
-    hline m1 $a $b [paddepth $name] $h
+    hline m1 $a $b [paddepth $name]
 }
 
 # S/D column k: M2 from the diffusion centre to depth d
@@ -366,188 +314,66 @@ proc outstage {lobe type coupling u_iso} {
     vline m3 $uhs [expr {$d_jog - 0.1}] $d_stack
 }
 
-# one device's S/D nets from left to right: its two terminals in turn
-proc terminals {pair nf} {
-    set nets {}
-    for {set k 0} {$k <= $nf} {incr k} { lappend nets [lindex $pair [expr {$k % 2}]] }
-    return $nets
-}
-
-# a row of logic: NMOS along the vss rail, PMOS along the vdd rail beyond, nets on M2 tracks between
-# A column is {gate pmos {s d} nmos {s d}}, either device may be ""; exits maps a net to the u where it
-# leaves the row on M4, or to pin. Columns share the 0.51 um S/D grid, so a PMOS and an NMOS column
-# can meet at one u: the PMOS net there takes the higher track.
-proc row {columns base u0 rail exits {mirror 0}} {
-    global size gap_column pitch_track mode sx sy landing
-    if {$mirror} { set columns [lreverse $columns] }
-
-    # columns along u
-    set u $u0
-    set wn 0.3
-    set wp 0.3
-    set placed {}
-    set gaps {}
-    foreach column $columns {
-        lassign $column gate pname ppair nname npair
-        if {$gate eq "gap"} {
-            lappend gaps [expr {$u + $pname / 2.0 - $gap_column / 2}]
-            set u [expr {$u + $pname}]
-            continue
-        }
-        set left 0
-        set right 0
-        set nets {}
-        foreach dev [list $pname $nname] pair [list $ppair $npair] {
-            if {$dev eq ""} { lappend nets {}; continue }
-            lassign $size($dev) wtot nf
-            set off [expr {($nf % 2) * 0.255}]
-            set left [expr {max($left, $nf * 0.255 + 0.405 - $off)}]
-            set right [expr {max($right, $nf * 0.255 + 0.405 + $off)}]
-            set w [expr {double($wtot) / $nf}]
-            if {$dev eq $pname} { set wp [expr {max($wp, $w)}] } else { set wn [expr {max($wn, $w)}] }
-            set order [terminals $pair $nf]
-            lappend nets [expr {$mirror ? [lreverse $order] : $order}]
-        }
-        set U [expr {$u + $left}]
-        lappend placed [list $U $gate $pname [lindex $nets 0] $nname [lindex $nets 1]]
-        set u [expr {$U + $right + $gap_column}]
-    }
-    set end [expr {$u - $gap_column}]
-
-    # spans of the track nets, and which must lie below which
-    set span [dict create]
-    set below [dict create]
-    foreach column $placed {
-        lassign $column U gate pname pnets nname nnets
-        if {![dict exists $exits $gate] || [dict get $exits $gate] ne "pin"} {
-            dict lappend span $gate [expr {$U + 0.255}]
-        }
-        set at [dict create]
-        foreach dev [list $pname $nname] nets [list $pnets $nnets] supply {vdd vss} {
-            if {$dev eq ""} continue
-            set nf [lindex $size($dev) 1]
-            set k 0
-            foreach net $nets {
-                set x [format %.3f [expr {$U + ($nf % 2) * 0.255 + ($k - $nf / 2.0) * 0.51}]]
-                if {$net ne $supply} {
-                    dict lappend span $net $x
-                    if {$supply eq "vss" && [dict exists $at $x] && [dict get $at $x] ne $net} {
-                        dict lappend below [dict get $at $x] $net
-                    }
-                    if {$supply eq "vdd"} { dict set at $x $net }
-                }
-                incr k
-            }
-        }
-    }
-    dict for {net us} $span {
-        if {[dict exists $exits $net]} { dict set span $net [concat $us [dict get $exits $net]] }
-    }
-    if {[dict exists $span vdd]} {
-        set us [lsort -real [dict get $span vdd]]
-        set u_tie [expr {[lindex $us 0] - $u0 < $end - [lindex $us end] ? $u0 - 0.4 : $end + 0.4}]
-        dict lappend span vdd $u_tie
-    }
-
-    # tracks from the NMOS side up, each net above those it must clear
-    set nets [lsort [dict keys $span]]
-    set track [dict create]
-    set level 0
-    while {[dict size $track] < [llength $nets]} {
-        set ready {}
-        foreach net $nets {
-            if {[dict exists $track $net]} continue
-            set free 1
-            if {[dict exists $below $net]} {
-                foreach other [dict get $below $net] { if {![dict exists $track $other]} { set free 0 } }
-            }
-            if {$free} { lappend ready [list [tcl::mathfunc::min {*}[dict get $span $net]] $net] }
-        }
-        if {$ready eq ""} { error "row at $base: no track order for [dict keys $below]" }
-        set reach -1e9
-        foreach item [lsort -real -index 0 $ready] {
-            lassign $item lo net
-            if {$lo > $reach + 0.65} {
-                dict set track $net $level
-                set reach [tcl::mathfunc::max {*}[dict get $span $net]]
-            }
-        }
-        incr level
-    }
-
-    # depths
-    set nedge [expr {$base + 0.9 + $wn}]
+# one lobe of the triangle generator: six columns, each a PMOS over an NMOS on one gate
+# A column is {gate pmos pnets nmos nnets}; tracks lists the gap nets, nearest the PMOS first.
+proc trigen {columns tracks} {
+    global size u_logic pitch_logic strip
+    set dn $strip(nedge)
+    set dp $strip(pedge)
     set depth [dict create]
-    dict for {net i} $track { dict set depth $net [expr {$nedge + 0.7 + $i * $pitch_track}] }
-    set pedge [expr {$nedge + 1.4 + ($level - 1) * $pitch_track}]
-    set rvdd [expr {$pedge + $wp + 1.0}]
+    set i 0
+    foreach group $tracks {
+        foreach net $group { dict set depth $net [expr {$dn + 2.85 - 0.7 * $i}] }
+        incr i
+    }
 
-    # devices, gate straps and S/D columns
-    foreach column $placed {
-        lassign $column U gate pname pnets nname nnets
+    set k 0
+    set span [dict create]
+    foreach column $columns {
+        lassign $column gate pname pnets nname nnets
+        set U [expr {$u_logic + $k * $pitch_logic}]
+        set wp [expr {double([lindex $size($pname) 0]) / [lindex $size($pname) 1]}]
+        set wn [expr {double([lindex $size($nname) 0]) / [lindex $size($nname) 1]}]
+        mos $pname pmos [expr {$U + ([lindex $size($pname) 1] % 2) * 0.255}] [expr {$dp + $wp / 2}] in
+        mos $nname nmos [expr {$U + ([lindex $size($nname) 1] % 2) * 0.255}] [expr {$dn - $wn / 2}] out
+        widen $pname
+        widen $nname
+
+        # gate strap between the pad rows
         set ug [expr {$U + 0.255}]
-        set ends {}
-        foreach dev [list $pname $nname] type {pmos nmos} {
-            if {$dev eq ""} continue
-            lassign $size($dev) wtot nf
-            set w [expr {double($wtot) / $nf}]
-            set c [expr {$U + ($nf % 2) * 0.255}]
-            if {$type eq "pmos"} {
-                mos $dev pmos $c [expr {$pedge + $w / 2}] in
-            } else {
-                mos $dev nmos $c [expr {$nedge - $w / 2}] out
-            }
-            widen $dev
-            padbar $dev $ug $ug 0.16
-            lappend ends [paddepth $dev]
-        }
+        padbar $pname $ug $ug
+        padbar $nname $ug $ug
+        vline m1 $ug [expr {[paddepth $nname] - 0.1}] [expr {[paddepth $pname] + 0.1}]
         if {[dict exists $depth $gate]} {
-            set dg [dict get $depth $gate]
-            lappend ends $dg
-            via1 $ug $dg
+            via1 $ug [dict get $depth $gate]
+            dict lappend span $gate $ug
+        } else {
+            pin $gate metal1 $ug [expr {($dn + $dp) / 2}]
         }
-        vline m1 $ug [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
-        if {![dict exists $depth $gate]} { pin $gate metal1 $ug [expr {($nedge + $pedge) / 2}] }
-        foreach dev [list $pname $nname] nets [list $pnets $nnets] supply {vdd vss} rail_d [list $rvdd $base] {
-            if {$dev eq ""} continue
-            set k 0
+
+        # S/D columns: supplies straight to the rails, the rest to their tracks
+        foreach dev [list $pname $nname] nets [list $pnets $nnets] {
+            set j 0
             foreach net $nets {
-                if {$net eq $supply} { stub $dev $k $rail_d } else { drop $dev $k [dict get $depth $net] }
-                incr k
+                if {$net eq "vdd" && $dev eq $pname} {
+                    stub $dev $j $strip(vdd)
+                } elseif {$net eq "vss" && $dev eq $nname} {
+                    stub $dev $j $strip(vss)
+                } else {
+                    drop $dev $j [dict get $depth $net]
+                    dict lappend span $net [col $dev $j]
+                }
+                incr j
             }
         }
+        incr k
     }
 
-    # tracks, exits on M4, the vdd tie up to its rail
     dict for {net us} $span {
-        set d [dict get $depth $net]
-        hline m2 [expr {[tcl::mathfunc::min {*}$us] - 0.15}] [expr {[tcl::mathfunc::max {*}$us] + 0.15}] $d
+        set us [lsort -real $us]
+        hline m2 [expr {[lindex $us 0] - 0.15}] [expr {[lindex $us end] + 0.15}] [dict get $depth $net]
     }
-    dict for {net us} $exits {
-        if {$us eq "pin" || ![dict exists $depth $net]} continue
-        foreach u $us {
-            set d [dict get $depth $net]
-            via2 $u $d 0.15 0.15 0.15 0.3
-            via3 $u $d 0.15 0.3
-            if {$mode eq "draw"} { lappend landing($net) [list [snap [expr {$sx * $u}]] [snap [expr {$sy * $d}]]] }
-        }
-    }
-    if {[dict exists $depth vdd]} {
-        set d [dict get $depth vdd]
-        via2 $u_tie $d
-        vline m3 $u_tie $d $rvdd
-        via2 $u_tie $rvdd
-    }
-
-    # rails, ties and n-well
-    lassign $rail r1 r2
-    set r2 [expr {max($r2, $end + 0.8)}]
-    hline m2 $r1 $r2 $base 0.8
-    hline m2 $r1 $r2 $rvdd 0.8
-    tie p [expr {$r1 + 0.5}] [expr {$r2 - 0.5}] $base
-    tie n [expr {$r1 + 0.5}] [expr {$r2 - 0.5}] $rvdd
-    rect nwell $r1 [expr {$pedge - 0.6}] $r2 [expr {$rvdd + 0.6}]
-    return [dict create depth $depth vss $base vdd $rvdd end $end gaps $gaps]
+    return $depth
 }
 
 # a bias mirror: three long devices in a row, gate pads on one bar, the middle one a diode
@@ -575,98 +401,52 @@ proc cluster {type names} {
     return [list $db $drail $ends]
 }
 
-
-# a first-stage NAND2 of a tap chain: y = not (a and b)
-proc nand {prefix a b y m} {
+# the logic columns of one lobe
+proc lobe_columns {lobe} {
     global size
-    foreach part {Pa Pb Na Nb} key {nand_pa nand_pb nand_na nand_nb} { set size(M$prefix$part) $size($key) }
-    return [list \
-        [list $a M${prefix}Pa [list vdd $y] M${prefix}Na [list $m $y]] \
-        [list $b M${prefix}Pb [list $y vdd] M${prefix}Nb [list $m vss]]]
-}
-
-# second-stage NAND2 and NOR2 of gate G, parts named after the schematic (Pa Pb Na Nb)
-proc nand2 {G prefix a b y m} {
-    global size
-    foreach part {Pa Pb Na Nb} { set size(M$prefix$part) $size(${G}_[string range $prefix end-1 end]$part) }
-    return [list \
-        [list $a M${prefix}Pa [list vdd $y] M${prefix}Na [list $m $y]] \
-        [list $b M${prefix}Pb [list $y vdd] M${prefix}Nb [list $m vss]]]
-}
-proc nor2 {G prefix a b y m} {
-    global size
-    foreach part {Pa Pb Na Nb} { set size(M$prefix$part) $size(${G}_[string range $prefix end-1 end]$part) }
-    return [list \
-        [list $a M${prefix}Pa [list $y $m] M${prefix}Na [list $y vss]] \
-        [list $b M${prefix}Pb [list $m vdd] M${prefix}Nb [list vss $y]]]
-}
-
-# taps of each set (open, close) and the enable of each set
-set taps {A {{bn0 bn1} {bn3 bn4}} C {{bn2 bn3} {bn1 bn2}} B {{bp1 bp2} {bp2 bp3}} D {{bp3 bp4} {bp0 bp1}}}
-set dummies {A {bn0 bn4} D {bp4 bp0}}
-set enable {polb pold}
-
-# the tap chains of set s of gate G, from the close chain to the open chain's output
-proc chains {G s} {
-    global size taps dummies enable
-    set g [string tolower $G]
-    set X $g$s
-    lassign [lindex [dict get $taps $G] $s] open close
-    set e [lindex $enable $s]
-    set f [lindex $enable [expr {1 - $s}]]
-    set columns [nand ${X}c $close vdd ${X}cx ${X}cm]
-    if {$G in {A C}} {
-        lappend columns {*}[nor2 $G ${X}cs ${X}cx $f ${g}c$s ${X}csm]
-        lappend columns {*}[nand2 $G ${X}cr ${X}cx $e ${g}r$s ${X}crm]
-        lappend columns {*}[nand ${X}o $open $e ${X}ox ${X}om]
-        set size(M${X}o2P) $size(${G}_o2P)
-        set size(M${X}o2N) $size(${G}_o2N)
-        lappend columns [list ${X}ox M${X}o2P [list vdd ${g}o$s] M${X}o2N [list vss ${g}o$s]]
-    } else {
-        lappend columns {*}[nand2 $G ${X}cs ${X}cx $e ${g}c$s ${X}csm]
-        lappend columns {*}[nor2 $G ${X}cr ${X}cx $f ${g}r$s ${X}crm]
-        lappend columns {*}[nand ${X}o $open vdd ${X}ox ${X}om]
-        lappend columns {*}[nand2 $G ${X}o2 ${X}ox $e ${g}o$s ${X}o2m]
+    set t0 [dict get {A bn0 B bp1 C bn2 D bp3} $lobe]
+    set t1 [dict get {A bn1 B bp2 C bn3 D bp4} $lobe]
+    foreach i {0 1} {
+        set size(M${lobe}${i}P1) $size(inv1_p)
+        set size(M${lobe}${i}N1) $size(inv1_n)
+        set size(M${lobe}${i}P2) $size(${lobe}_inv2_p)
+        set size(M${lobe}${i}N2) $size(${lobe}_inv2_n)
     }
-
-    # the dummy load of an end tap goes to the row's outer end; set 0 rows are drawn mirrored
-    if {[dict exists $dummies $G]} {
-        set tap [lindex [dict get $dummies $G] $s]
-        set dummy [nand ${tap}dum $tap vdd ${tap}dumx ${tap}dumm]
-        set columns [expr {$s ? [concat $columns $dummy] : [concat $dummy $columns]}]
+    set columns [list \
+        [list $t0 M${lobe}0P1 [list vdd ${t0}x] M${lobe}0N1 [list vss ${t0}x]] \
+        [list ${t0}x M${lobe}0P2 [list vdd ${t0}y] M${lobe}0N2 [list vss ${t0}y]]]
+    switch $lobe {
+        A {
+            lappend columns [list ${t0}y MAH {vdd na} MAS1 {as na}]
+            lappend columns [list ${t1}y MAR {vdd na vdd} MAS2 {as vss}]
+        }
+        B {
+            lappend columns [list ${t0}y MBS1 {nb bs nb bs nb} MBH {nb vss}]
+            lappend columns [list ${t1}y MBS2 {vdd bs vdd bs vdd} MBR {vss nb vss}]
+        }
+        C {
+            lappend columns [list ${t0}y MCH {nc vdd} MCS1 {cs nc cs}]
+            lappend columns [list ${t1}y MCR {vdd nc vdd nc vdd} MCS2 {vss cs vss}]
+        }
+        D {
+            lappend columns [list ${t0}y MDS1 {nd ds nd ds} MDH {vss nd}]
+            lappend columns [list ${t1}y MDS2 {ds vdd ds vdd} MDR {nd vss}]
+        }
     }
-    return $columns
-}
-
-# the complex gate of G: set 0 stack, release and hold toward the axis, set 1 mirrored beyond
-proc window {G} {
-    global size
-    set g [string tolower $G]
-    foreach s {0 1} { foreach part {S1 S2 R H} { set size(M$G$s$part) $size(M$G$part) } }
-    set node n$g
-    if {$G in {A C}} {
-        return [list \
-            [list ${g}c0 "" {} M${G}0S2 [list vss ${g}s0]] \
-            [list ${g}o0 M${G}0H [list ${g}h $node] M${G}0S1 [list ${g}s0 $node]] \
-            [list ${g}r0 M${G}0R [list $node vdd] "" {}] \
-            {gap 1.0} \
-            [list ${g}r1 M${G}1R [list $node vdd] "" {}] \
-            [list ${g}o1 M${G}1H [list vdd ${g}h] M${G}1S1 [list $node ${g}s1]] \
-            [list ${g}c1 "" {} M${G}1S2 [list ${g}s1 vss]]]
+    lappend columns [list ${t1}x M${lobe}1P2 [list vdd ${t1}y] M${lobe}1N2 [list vss ${t1}y]]
+    lappend columns [list $t1 M${lobe}1P1 [list vdd ${t1}x] M${lobe}1N1 [list vss ${t1}x]]
+    # the series node of a NAND sits next to its NMOS, that of a NOR next to its PMOS
+    set lower [string tolower $lobe]
+    set tracks [list [list ${t0}x ${t1}y] [list ${t0}y ${t1}x] [list n$lower] [list ${lower}s]]
+    if {$lobe in {B D}} {
+        set tracks [list [list ${lower}s] [list ${t0}x ${t1}y] [list ${t0}y ${t1}x] [list n$lower]]
     }
-    return [list \
-        [list ${g}c0 M${G}0S2 [list vdd ${g}s0] "" {}] \
-        [list ${g}o0 M${G}0S1 [list ${g}s0 $node] M${G}0H [list ${g}h $node]] \
-        [list ${g}r0 "" {} M${G}0R [list $node vss]] \
-        {gap 1.0} \
-        [list ${g}r1 "" {} M${G}1R [list $node vss]] \
-        [list ${g}o1 M${G}1S1 [list $node ${g}s1] M${G}1H [list vss ${g}h]] \
-        [list ${g}c1 M${G}1S2 [list ${g}s1 vdd] "" {}]]
+    return [list $columns $tracks n$lower]
 }
 
 proc draw {} {
-    global size cap lobe_u u_strap hold_stack d_top d_rail d_track d_jog d_cap d_stack u_gate u_dev \
-        grid gap_rep sx sy mode landing u_row u_inner pitch_port
+    global size cap strip lobe_u u_strap hold_stack d_top d_rail d_track d_jog d_cap d_stack u_gate u_dev \
+        grid gap_rep u_logic pitch_logic sx sy
 
     # columns of the floorplan, from the longest output row
     set u_end 0
@@ -695,8 +475,7 @@ proc draw {} {
     pin iq_p metal1 [finger MQP 0] [paddepth MQP]
     set lobe_u(MA_mirror) [col MSA 1]
     set lobe_u(MC_mirror) [col MSC 1]
-    set mirror_rail(-1) $drail
-    set cluster_end [lindex $ends 1]
+    set rails(-1) [list $drail]
     frame 1 1
     lassign [cluster pmos {MSD MQN MSB}] db drail ends
     hline m2 $u_strap(outer) [lindex $ends 1] $drail 0.6
@@ -704,8 +483,7 @@ proc draw {} {
     rect nwell [expr {[lindex $ends 0] - 0.6}] [expr {$db - 0.8}] [expr {[lindex $ends 1] + 0.6}] [expr {$drail + 0.6}]
     set lobe_u(MB_mirror) [col MSB 1]
     set lobe_u(MD_mirror) [col MSD 1]
-    set mirror_rail(1) $drail
-    set cluster_end [expr {max($cluster_end, [lindex $ends 1])}]
+    set rails(1) [list $drail]
 
     # output stages
     foreach {lobe type coupling fx fy} {MA pmos CA -1 1 MC pmos CC -1 -1 MB nmos CB 1 1 MD nmos CD 1 -1} {
@@ -736,119 +514,75 @@ proc draw {} {
     # n-well of the push-side output devices
     frame -1 1
     rect nwell [expr {$u_dev - 0.8}] [expr {-$d_rail - 0.6}] [expr {$iso_end + 0.6}] [expr {$d_rail + 0.6}]
-    # M4 port lines: set 0 chain outputs by the axis, set 1 outputs past the rows, taps and pol past the mirrors
-    set quadrants {A -1 1 B 1 1 C -1 -1 D 1 -1}
-    set rail [list [expr {$u_inner - 0.4}] [expr {$u_strap(outer) + 0.6}]]
-    set was $mode
-    if {$mode eq "draw"} { set mode measure }
-    set u_rows 0
-    foreach {G fx fy} $quadrants {
-        frame $fx $fy
-        foreach s {0 1} { set u_rows [expr {max($u_rows, [dict get [row [chains $G $s] 0 $u_row $rail {}] end])}] }
-    }
-    set mode $was
-    set u_port [expr {max($cluster_end + 1.5, $u_rows + 4 * $pitch_port)}]
-    set slot [dict create]
-    foreach g {a b c d} {
-        foreach kind {o c r} i {0 1 2} {
-            dict set slot ${g}${kind}0 [expr {$u_inner + $i * $pitch_port}]
-            dict set slot ${g}${kind}1 [expr {$u_rows + 1.0 + $i * $pitch_port}]
+
+    # triangle generators, A and B above out, C and D below
+    foreach fy {1 -1} pair {{A B} {C D}} {
+        set columns {}
+        set wn 0
+        set wp 0
+        set top $cap(hold)
+        foreach lobe $pair {
+            lassign [lobe_columns $lobe] cols tracks output
+            lappend columns $cols $tracks $output
+            foreach column $cols {
+                lassign $column gate pname pnets nname nnets
+                set wp [expr {max($wp, double([lindex $size($pname) 0]) / [lindex $size($pname) 1])}]
+                set wn [expr {max($wn, double([lindex $size($nname) 0]) / [lindex $size($nname) 1])}]
+            }
+            set top [expr {max($top, $cap(C$lobe))}]
         }
-    }
-    foreach i {0 1 2 3 4} {
-        dict set slot bn$i [expr {$u_port + $i * $pitch_port}]
-        dict set slot bp$i [expr {$u_port + $i * $pitch_port}]
-    }
-    dict set slot polb [expr {$u_port + 5 * $pitch_port}]
-    dict set slot pold [expr {$u_port + 6 * $pitch_port}]
+        set base [expr {$d_cap + $top + 1.2 + 1.0}]
+        set strip(vss) [expr {$base + 0.3}]
+        set strip(nedge) [expr {$base + 1.2 + $wn}]
+        set strip(pedge) [expr {$strip(nedge) + 3.7}]
+        set strip(vdd) [expr {$strip(pedge) + $wp + 1.0}]
+        set half [expr {$u_strap(outer) + 0.8}]
+        foreach lobe $pair fx {-1 1} {cols tracks output} $columns {
+            frame $fx $fy
+            set depth [trigen $cols $tracks]
 
-    # the gate node of every complex gate stands the same height above its coupling cap
-    if {$mode eq "draw"} { set mode measure }
-    set lift 0
-    foreach {G fx fy} $quadrants {
-        frame $fx $fy
-        set node($G) [dict get [row [window $G] 0 $u_row $rail $slot] depth n[string tolower $G]]
-        set lift [expr {max($lift, $node($G) + 1.2)}]
-    }
-    set mode $was
-
-    # per lobe the complex gate row, then the tap chains of set 0 and of set 1
-    foreach {G fx fy} $quadrants {
-        frame $fx $fy
-        set g [string tolower $G]
-        set cap_top $lobe_u(M${G}_cap_top)
-        set r [row [window $G] [expr {$cap_top + $lift - $node($G)}] $u_row $rail $slot]
-        set u_node [lindex [dict get $r gaps] 0]
-        set side $cap(C$G)
-        if {$u_node > $u_gate + 2.69 + $side - 0.9} { error "node of $G beyond its cap" }
-        set d_node [dict get $r depth n$g]
-        stack n${g}_plate metal2 metal5 $u_node $d_node 1
-        rect m5 [expr {$u_node - 0.5}] [expr {$cap_top - 0.5}] [expr {$u_node + 0.5}] [expr {$d_node + 0.3}]
-        foreach s {0 1} {
-            lappend rails($fx) [list vss [expr {$fy * [dict get $r vss]}]] [list vdd [expr {$fy * [dict get $r vdd]}]]
-            set r [row [chains $G $s] [expr {[dict get $r vdd] + 2.0}] $u_row $rail $slot [expr {1 - $s}]]
+            # gate output up to the bottom plate of its coupling cap
+            set u2 [expr {$u_logic + 2 * $pitch_logic}]
+            set u3 [expr {$u_logic + 3 * $pitch_logic}]
+            set um [expr {($u2 + $u3) / 2 + 0.255}]
+            set dt [dict get $depth $output]
+            hline m2 [expr {$u2 + 0.3}] [expr {$um + 0.3}] $dt
+            stack ${output}_plate metal2 metal5 $um $dt 1
+            rect m5 [expr {$um - 0.5}] [expr {$lobe_u(M${lobe}_cap_top) - 0.5}] [expr {$um + 0.5}] [expr {$dt + 0.3}]
         }
-        lappend rails($fx) [list vss [expr {$fy * [dict get $r vss]}]] [list vdd [expr {$fy * [dict get $r vdd]}]]
-        set top($G) [dict get $r vdd]
+        frame 1 $fy
+        hline m2 -$half $half $strip(vss) 0.6
+        hline m2 -$half $half $strip(vdd) 0.6
+        tie p [expr {-$half + 0.5}] [expr {$half - 0.5}] $strip(vss)
+        tie n [expr {-$half + 0.5}] [expr {$half - 0.5}] $strip(vdd)
+        rect nwell -$half [expr {$strip(pedge) - 0.6}] $half [expr {$strip(vdd) + 0.6}]
+        set strips($fy) [list $strip(vss) $strip(vdd)]
     }
-
-    # pol buffer on the axis above A and B; its rails join the supplies of both sides
-    frame 1 1
-    set buffer [list [list pol MpolP1 {vdd polb} MpolN1 {vss polb}] [list polb MpolP2 {pold vdd} MpolN2 {vss pold}]]
-    set exits [dict create pol pin]
-    foreach net {polb pold} { dict set exits $net [list -[dict get $slot $net] [dict get $slot $net]] }
-    set was $mode
-    if {$mode eq "draw"} { set mode measure }
-    set width [dict get [row $buffer 0 0 {0 0} $exits] end]
-    set mode $was
-    set far [lindex $rail 1]
-    set r [row $buffer [expr {max($top(A), $top(B)) + 2.0}] [expr {-$width / 2}] [list -$far $far] $exits]
-    foreach fx {-1 1} {
-        lappend rails($fx) [list vss [dict get $r vss]] [list vdd [dict get $r vdd]]
-    }
-    pin vdd metal2 0 [dict get $r vdd]
-    pin vss metal2 0 [dict get $r vss]
 
     # supply straps on both sides; each rail meets its own strap through a stack
-    set n 0
     foreach fx {-1 1} {
         frame $fx 1
-        set ys {}
-        foreach item $rails($fx) { lappend ys [lindex $item 1] }
-        set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
-        set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
-        rect m4 [expr {$u_strap(inner) - 0.5}] $lo [expr {$u_strap(inner) + 0.5}] $hi
-        rect m4 [expr {$u_strap(outer) - 0.5}] $lo [expr {$u_strap(outer) + 0.5}] $hi
+        set far [expr {[lindex $strips(1) 1] + 0.3}]
+        set near [expr {-[lindex $strips(-1) 1] - 0.3}]
+        rect m4 [expr {$u_strap(inner) - 0.5}] $near [expr {$u_strap(inner) + 0.5}] $far
+        rect m4 [expr {$u_strap(outer) - 0.5}] $near [expr {$u_strap(outer) + 0.5}] $far
         set push [expr {$fx < 0}]
-        foreach item $rails($fx) {
-            lassign $item net y
-            set where [expr {($net eq "vdd") == $push ? "inner" : "outer"}]
-            stack strap_[incr n] metal2 metal4 $u_strap($where) $y
-        }
+        set device_net [expr {$push ? "vdd" : "vss"}]
         foreach fy {1 -1} {
             frame $fx $fy
+            lassign $strips($fy) rvss rvdd
+            stack strap_vss_[expr {$fx}]_$fy metal2 metal4 $u_strap([expr {$push ? "outer" : "inner"}]) $rvss
+            stack strap_vdd_[expr {$fx}]_$fy metal2 metal4 $u_strap([expr {$push ? "inner" : "outer"}]) $rvdd
             stack strap_device_[expr {$fx}]_$fy metal2 metal4 $u_strap(inner) $d_rail
         }
         frame $fx 1
         stack strap_iso_$fx metal2 metal4 $u_strap(outer) 0
-        stack strap_mirror_$fx metal2 metal4 $u_strap(outer) $mirror_rail($fx)
+        stack strap_mirror_$fx metal2 metal4 $u_strap(outer) [lindex $rails($fx) 0]
     }
 
-    # port lines
-    if {$mode ne "draw"} return
     frame 1 1
-    foreach net [array names landing] {
-        set by [dict create]
-        foreach point $landing($net) { dict lappend by [lindex $point 0] [lindex $point 1] }
-        dict for {x ys} $by {
-            rect m4 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
-                [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
-        }
-    }
-    foreach net {bn0 bn1 bn2 bn3 bn4 bp0 bp1 bp2 bp3 bp4} {
-        lassign [lindex $landing($net) 0] x y
-        pin $net metal4 $x $y
-    }
+    pin vdd metal2 0 [lindex $strips(1) 1]
+    pin vss metal2 0 [lindex $strips(1) 0]
 }
 
 # plan once to make the cells, then draw

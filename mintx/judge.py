@@ -14,7 +14,7 @@ MIN_CORRELATION = 0.9
 QUIET = 0.15
 
 
-def read_bits(path, symbols=(0, 1)):
+def read_bits(path):
     text = read_text(path)
     times, bits = [], []
     for number, line in enumerate(text.splitlines(), 1):
@@ -28,7 +28,7 @@ def read_bits(path, symbols=(0, 1)):
         except ValueError:
             message = f"expected '<start time> <bit>', found {line.strip()!r}"
             raise WaveformError(f"{path}:{number}: {message}") from None
-        if not math.isfinite(time) or bit not in symbols:
+        if not math.isfinite(time) or bit not in (0, 1):
             raise WaveformError(f"{path}:{number}: bad time or bit value in {line.strip()!r}")
         if times and time <= times[-1]:
             raise WaveformError(f"{path}:{number}: bit start times do not increase")
@@ -44,7 +44,7 @@ def _correlation(a, b):
     return (a * b).sum() / norm if norm > 0 else 0.0
 
 
-def measure_bits(t, v, t_bits, bits, t_bit=1e-9):
+def judge(t, v, t_bits, bits, t_bit=1e-9):
     t, v = as_record(t, v)
     t_bits = np.asarray(t_bits, dtype=float)
     bits = np.asarray(bits)
@@ -52,10 +52,10 @@ def measure_bits(t, v, t_bits, bits, t_bit=1e-9):
         raise WaveformError(f"{len(t_bits)} bit times against {len(bits)} bit values")
     if np.any(np.diff(t_bits) <= 0):
         raise WaveformError("bit start times do not increase")
-    if not np.isin(bits, (-1, 0, 1)).all():
-        raise WaveformError("bit values must be 1 (positive pulse), -1 (negative pulse) or 0 (none)")
+    if not np.isin(bits, (0, 1)).all():
+        raise WaveformError("bit values must be 0 or 1")
 
-    # reference: first positive one with zeros on both sides (the quiet time outside the pattern counts as zero)
+    # reference: first one with zeros on both sides (the quiet time outside the pattern counts as zero)
     padded = np.concatenate([[0], bits, [0]])
     isolated = np.flatnonzero((padded[1:-1] == 1) & (padded[:-2] == 0) & (padded[2:] == 0))
     if not isolated.size:
@@ -80,44 +80,25 @@ def measure_bits(t, v, t_bits, bits, t_bit=1e-9):
     reference = sample(t_bits[reference_bit], window)
     outside = (offsets < window[0]) | (offsets > window[-1])
 
-    # every bit against the reference: swing and correlation in the window, loudest point elsewhere
-    measures = []
-    for start, bit in zip(t_bits, bits):
-        slot = np.abs(sample(start, offsets))
-        measure = {"bit": int(bit), "swing": math.nan, "correlation": math.nan}
-        if bit:
-            pulse = sample(start, window)
-            measure["swing"] = (pulse.max() - pulse.min()) / swing
-            measure["correlation"] = _correlation(pulse, reference)
-            slot = np.where(outside, slot, 0)
-        loud = slot.argmax()
-        measure["loud"] = slot[loud] / swing
-        measure["loud_offset"] = offsets[loud]
-        measures.append(measure)
-    return swing, measures
-
-
-def judge(t, v, t_bits, bits, t_bit=1e-9):
-    return wrong_bits(*measure_bits(t, v, t_bits, bits, t_bit))
-
-
-def wrong_bits(swing, measures):
+    # every bit against the reference
     wrong = []
-    for index, measure in enumerate(measures):
-        bit = measure["bit"]
+    for index, (start, bit) in enumerate(zip(t_bits, bits)):
+        slot = np.abs(sample(start, offsets))
         reasons = []
         if bit:
-            if measure["swing"] < MIN_SWING:
-                reasons.append(f"swing {measure['swing'] * swing * 1e3:.1f} mV, "
+            pulse = sample(start, window)
+            pulse_swing = pulse.max() - pulse.min()
+            if pulse_swing < MIN_SWING * swing:
+                reasons.append(f"swing {pulse_swing * 1e3:.1f} mV, "
                                f"under half the reference's {swing * 1e3:.1f} mV")
-            if bit * measure["correlation"] < MIN_CORRELATION:
-                sign = "+" if bit > 0 else "-"
-                reasons.append(f"correlation {measure['correlation']:.3f} with the reference, "
-                               f"{sign}{MIN_CORRELATION} needed")
-        if measure["loud"] >= QUIET:
+            correlation = _correlation(pulse, reference)
+            if correlation < MIN_CORRELATION:
+                reasons.append(f"correlation {correlation:.3f} with the reference")
+            slot = np.where(outside, slot, 0)
+        loud = slot.argmax()
+        if slot[loud] >= QUIET * swing:
             where = "outside the pulse window" if bit else "in a zero"
-            reasons.append(f"{measure['loud'] * swing * 1e3:.1f} mV {where} "
-                           f"at {measure['loud_offset'] * 1e9:.3f} ns into the bit, "
+            reasons.append(f"{slot[loud] * 1e3:.1f} mV {where} at {offsets[loud] * 1e9:.3f} ns into the bit, "
                            f"limit {QUIET * swing * 1e3:.1f} mV")
         if reasons:
             wrong.append((index, "; ".join(reasons)))

@@ -78,10 +78,8 @@ def find_lobes(times, v, t_edge, peak):
     return lobes
 
 
-def pulse_figures(t, v, t_edge, polarity=1):
+def pulse_figures(t, v, t_edge):
     t, v = as_record(t, v)
-    if polarity not in (1, -1):
-        raise WaveformError(f"polarity must be 1 or -1, got {polarity}")
 
     # baseline and pulse window
     require_span(t, t_edge - NS, t_edge + NS, "the baseline and pulse windows")
@@ -116,28 +114,17 @@ def pulse_figures(t, v, t_edge, polarity=1):
     values = [abs(value) for value, _, _ in lobes]
     figures["outer_inner_ratio"] = (values[0] + values[3]) / (values[1] + values[2])
     signs = [int(np.sign(value)) for value, _, _ in lobes]
-    figures["lobe_signs_ok"] = 1 if signs == [polarity, -polarity, polarity, -polarity] else 0
+    figures["lobe_signs_ok"] = 1 if signs == [1, -1, 1, -1] else 0
     return figures
-
-
-def read_polarity(path):
-    if not path.exists():
-        return 1
-    polarity = read_value(path, "polarity")
-    if polarity not in (1, -1):
-        raise WaveformError(f"{path}: polarity must be 1 or -1, found {polarity:g}")
-    return int(polarity)
 
 
 def run_figures(folder, column):
     t, v = read_wrdata(folder / "pulse.txt", column)
-    t_edge = read_value(folder / "pulse_edge.txt", "t_edge")
-    return pulse_figures(t, v, t_edge, read_polarity(folder / "pulse_polarity.txt"))
+    return pulse_figures(t, v, read_value(folder / "pulse_edge.txt", "t_edge"))
 
 
 def main(argv=None):
-    post_command("pulse", "Figures of the isolated pulse from the pulse bench.",
-                 "pulse.txt, pulse_edge.txt and pulse_polarity.txt (optional, 1 or -1)",
+    post_command("pulse", "Figures of the isolated pulse from the pulse bench.", "pulse.txt and pulse_edge.txt",
                  run_figures, argv)
 
 

@@ -1,9 +1,6 @@
-import numpy as np
 import pytest
 
-from conftest import triangle_lobes
-from mintx.jitter import combine, device_noise, last_lobe, worst
-from mintx.waveform import WaveformError
+from mintx.jitter import combine
 
 
 def test_independent_parts_add_in_power():
@@ -41,73 +38,3 @@ def test_bad_parts_fail():
         combine([("s0", -0.3e-3, 1e9, None)])
     with pytest.raises(ValueError, match="no jitter parts"):
         combine([])
-
-
-@pytest.mark.parametrize("totals", [{"pos": 0.3, "neg": 0.45}, {"neg": 0.45, "pos": 0.3}])
-def test_worst_polarity_in_either_order(totals):
-    assert worst(totals) == ("neg", 0.45)
-
-
-@pytest.mark.parametrize("totals", [{}, {"pos": 0.3, "neg": float("nan")}, {"pos": -0.1}])
-def test_bad_totals_fail(totals):
-    with pytest.raises(ValueError, match="jitter total"):
-        worst(totals)
-
-
-# lobes 69 ps apart with 48 ps half-bases, the last lobe's tip 200 + 3*69 ps after the edge
-EDGE = 20e-9
-LAST_TIP = EDGE + 200e-12 + 3 * 69e-12
-TIME = EDGE + np.arange(-500, 1500) * 1e-12
-
-
-def pulse(sign):
-    load = triangle_lobes(TIME, EDGE + 200e-12, amplitudes=tuple(-sign * a for a in (0.55, -1, 1, -0.55)))
-    gate = -sign * 0.5 * np.clip(1 - np.abs(TIME - LAST_TIP + 5e-12) / 60e-12, 0, None)
-    return load, gate
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_last_lobe_is_the_outer_one_of_either_polarity(sign):
-    load, gate = pulse(sign)
-    time, slew = last_lobe(TIME, load + 0.6, gate, sign, EDGE)
-    assert time == pytest.approx(LAST_TIP + 24e-12, abs=0.5e-12)
-    assert slew == pytest.approx(0.55 * 0.15 / 48e-12, rel=0.02)
-
-
-def test_last_lobe_of_the_wrong_sign_fails():
-    load, gate = pulse(-1)
-    with pytest.raises(WaveformError, match="no lobe"):
-        last_lobe(TIME, load, gate, 1, EDGE)
-
-
-def test_last_lobe_needs_the_record_before_the_edge():
-    load, gate = pulse(-1)
-    with pytest.raises(WaveformError, match="both sides"):
-        last_lobe(TIME, load, gate, -1, TIME[0])
-
-
-# flat densities over 1 GHz: xm1 has sources of 3 and 4 nV/rtHz beside its 5 nV/rtHz total
-NOISE_NAMES = ["frequency", "inoise_spectrum", "onoise_n.xdut.xm1.nsg13_lv_nmos", "onoise_n.xdut.xm1.nsg13_lv_nmos_idid",
-               "onoise_n.xdut.xm1.nsg13_lv_nmos_flicker", "onoise_n.xdut.xr1.nr1",
-               "onoise_n.xdut.xr1.nr1_body thermal noise", "onoise_rload", "onoise_spectrum"]
-NOISE_ROW = [0, 1e-9, 5e-9, 3e-9, 4e-9, 2e-9, 2e-9, 1e-9, 30 ** 0.5 * 1e-9]
-
-
-def noise_table(row):
-    data = np.array([row, row], dtype=float)
-    data[:, 0] = [0, 1e9]
-    return data
-
-
-def test_device_noise_counts_each_device_once():
-    powers = device_noise(NOISE_NAMES, noise_table(NOISE_ROW))
-    assert powers == pytest.approx({"xdut.xm1": 25e-9, "xdut.xr1": 4e-9, "rload": 1e-9})
-
-
-def test_device_noise_must_add_up_to_the_spectrum():
-    row = list(NOISE_ROW)
-    row[-1] = 60 ** 0.5 * 1e-9
-    with pytest.raises(WaveformError, match="adds up"):
-        device_noise(NOISE_NAMES, noise_table(row))
-    with pytest.raises(WaveformError, match="onoise_spectrum"):
-        device_noise(NOISE_NAMES[:-1], noise_table(NOISE_ROW[:-1]))

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import triangle_lobes, write_wrdata
-from mintx.judge import judge, measure_bits, read_bits
+from conftest import triangle_lobes
+from mintx.judge import judge, read_bits
 from mintx.waveform import WaveformError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -94,110 +94,3 @@ def test_main_fails_without_reference(tmp_path):
     result = run_main(tmp_path, pattern, record(pattern))
     assert result.returncode != 0 and result.stdout == ""
     assert "isolated" in result.stderr
-
-
-# bpsk: the positive reference, an idle bit, then signed bits
-SYMBOLS = [1, 0, -1, -1, 1, -1, 1, 1, 1, -1, -1, 1, -1, 1, 1, 0]
-
-
-def signed_record(symbols=SYMBOLS, flipped=(), shift=0.0):
-    v = np.full_like(T, 0.6)
-    for index, symbol in enumerate(symbols):
-        sign = -symbol if index in flipped else symbol
-        v += sign * triangle_lobes(T, T_BITS[index] + 0.25e-9 + (shift if symbol < 0 else 0))
-    return v
-
-
-def test_clean_bpsk_has_no_errors():
-    assert judge(T, signed_record(), T_BITS, SYMBOLS) == (0, [])
-
-
-@pytest.mark.parametrize("bit", [2, 4, 9])
-def test_wrong_sign_is_one_error(bit):
-    count, wrong = judge(T, signed_record(flipped=(bit,)), T_BITS, SYMBOLS)
-    assert count == 1
-    assert wrong[0][0] == bit and "correlation" in wrong[0][1]
-
-
-def test_pulse_in_idle_bit_is_an_error():
-    v = signed_record() - triangle_lobes(T, T_BITS[1] + 0.25e-9)
-    count, wrong = judge(T, v, T_BITS, SYMBOLS)
-    assert count == 1 and wrong[0][0] == 1 and "in a zero" in wrong[0][1]
-
-
-def test_margins_of_bpsk_bits():
-    swing, measures = measure_bits(T, signed_record(), T_BITS, SYMBOLS)
-    assert swing == pytest.approx(0.3, abs=1e-6)
-    for measure, symbol in zip(measures, SYMBOLS):
-        if symbol:
-            assert measure["swing"] == pytest.approx(1, abs=0.02)
-            assert measure["correlation"] == pytest.approx(symbol, abs=1e-3)
-        assert measure["loud"] < 0.01
-
-
-def test_late_negative_pulse_loses_correlation():
-    # the window is not aligned to each pulse, so about 10 ps of delay takes the correlation to 0.9
-    assert judge(T, signed_record(shift=5e-12), T_BITS, SYMBOLS)[0] == 0
-    count, wrong = judge(T, signed_record(shift=15e-12), T_BITS, SYMBOLS)
-    assert count == SYMBOLS.count(-1)
-    assert all("correlation" in reason for _, reason in wrong)
-
-
-def test_signed_bit_file(cases):
-    times, symbols = read_bits(cases / "bits_signed.txt", (-1, 0, 1))
-    assert list(symbols) == [1, 0, -1] and times[2] == 2.2e-8
-    with pytest.raises(WaveformError, match="bad time or bit"):
-        read_bits(cases / "bits_signed.txt")
-    with pytest.raises(WaveformError, match="bad time or bit"):
-        read_bits(cases / "bits_minus_two.txt", (-1, 0, 1))
-
-
-def run_bpsk(folder, symbols, v, bits_text=None):
-    coarse = slice(None, None, 2)
-    write_wrdata(folder / "func_bpsk.txt", T[coarse], {"v(out_load)": v[coarse]})
-    if bits_text is None:
-        bits_text = "".join(f"{time:.6e} {symbol}\n" for time, symbol in zip(T_BITS, symbols))
-    (folder / "func_bpsk_bits.txt").write_text(bits_text)
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "mintx.bpsk"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-
-
-def test_bpsk_main(tmp_path):
-    result = run_bpsk(tmp_path, SYMBOLS, signed_record(flipped=(5,)))
-    assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert list(figures) == ["bit_errors", "swing_min_pct", "correlation_min", "quiet_max_pct"]
-    assert figures["bit_errors"] == "1"
-    assert float(figures["correlation_min"]) == pytest.approx(-1, abs=1e-3)
-    assert float(figures["swing_min_pct"]) == pytest.approx(100, abs=2)
-    assert result.stderr.startswith("bit 5: ")
-
-
-@pytest.mark.parametrize("bits", ["bits_garbled.txt", "bits_minus_two.txt", "empty.txt", "absent.txt"])
-def test_bpsk_main_fails_on_bad_bits(tmp_path, cases, bits):
-    path = cases / bits
-    result = run_bpsk(tmp_path, SYMBOLS, signed_record(), path.read_text() if path.exists() else "")
-    if not path.exists():
-        (tmp_path / "func_bpsk_bits.txt").unlink()
-        environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-        result = subprocess.run([sys.executable, "-m", "mintx.bpsk"], cwd=ROOT, env=environment,
-                                capture_output=True, text=True, timeout=60)
-    assert result.returncode != 0 and result.stdout == ""
-    assert result.stderr.startswith("bpsk: ")
-
-
-def test_bpsk_main_fails_without_negative_bits(tmp_path):
-    result = run_bpsk(tmp_path, PATTERN, record())
-    assert result.returncode != 0 and result.stdout == ""
-    assert "no negative pulse" in result.stderr
-
-
-def test_bpsk_main_fails_on_garbled_record(tmp_path, cases):
-    run_bpsk(tmp_path, SYMBOLS, signed_record())
-    (tmp_path / "func_bpsk.txt").write_text((cases / "nan_value.txt").read_text())
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, "-m", "mintx.bpsk"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    assert result.returncode != 0 and result.stdout == ""
-    assert "NaN" in result.stderr

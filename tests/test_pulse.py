@@ -74,26 +74,6 @@ def test_flipped_pulse_fails_sign_check():
     assert figures["lobe_a_mv"] < 0
 
 
-def test_negative_pulse_with_its_polarity():
-    v = -triangle_lobes(T, EDGE + 0.2e-9, amplitudes=(0.4, -1, 1, -0.7))
-    figures = pulse_figures(T, v, EDGE, polarity=-1)
-    assert [figures[f"lobe_{name}_mv"] for name in "abcd"] == pytest.approx([-60, 150, -150, 105], abs=0.1)
-    assert figures["vpp_mv"] == pytest.approx(300, abs=0.5)
-    assert figures["lobe_signs_ok"] == 1
-    assert pulse_figures(T, -v, EDGE, polarity=-1)["lobe_signs_ok"] == 0
-
-
-def test_polarity_leaves_spectrum_alone(gaussian_figures):
-    figures = pulse_figures(T, 0.4 - fifth_derivative(T, CENTRE), EDGE, polarity=-1)
-    for name in ("fpk_ghz", "f10_lo_ghz", "f10_hi_ghz", "lf_reject_db", "vpp_mv", "ring_pct"):
-        assert figures[name] == pytest.approx(gaussian_figures[name], abs=1e-6)
-
-
-def test_bad_polarity_fails():
-    with pytest.raises(WaveformError, match="polarity"):
-        pulse_figures(T, triangle_lobes(T, EDGE + 0.2e-9), EDGE, polarity=0)
-
-
 def test_single_lobe_fails():
     v = 0.15 * np.exp(-((T - CENTRE) / 50e-12) ** 2)
     with pytest.raises(WaveformError, match="found 1 lobes"):
@@ -162,31 +142,6 @@ def test_main_prints_figures(tmp_path):
     assert names[-2:] == ["outer_inner_ratio", "lobe_signs_ok"]
     assert all(np.isfinite(float(line.split(" = ")[1])) for line in lines)
     assert "lobe_signs_ok = 1" in lines
-
-
-@pytest.mark.parametrize("polarity, signs_ok", [(None, 0), ("polarity = -1\n", 1), ("polarity = 1\n", 0)])
-def test_main_reads_polarity(tmp_path, polarity, signs_ok):
-    coarse = T[::2]
-    write_wrdata(tmp_path / "pulse.txt", coarse, {"v(out_load)": 0.6 - triangle_lobes(coarse, EDGE + 0.2e-9)})
-    (tmp_path / "pulse_edge.txt").write_text(f"t_edge = {EDGE:.6e}\n")
-    if polarity:
-        (tmp_path / "pulse_polarity.txt").write_text(polarity)
-    result = run_main(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert f"lobe_signs_ok = {signs_ok}" in result.stdout.splitlines()
-    assert "lobe_a_mv = -82.5" in result.stdout.splitlines()
-
-
-@pytest.mark.parametrize("name", ["polarity_zero.txt", "polarity_garbled.txt", "edge_two_lines.txt", "empty.txt"])
-def test_main_fails_on_bad_polarity(tmp_path, cases, name):
-    coarse = T[::2]
-    write_wrdata(tmp_path / "pulse.txt", coarse, {"v(out_load)": -triangle_lobes(coarse, EDGE + 0.2e-9)})
-    (tmp_path / "pulse_edge.txt").write_text(f"t_edge = {EDGE:.6e}\n")
-    (tmp_path / "pulse_polarity.txt").write_text((cases / name).read_text())
-    result = run_main(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "pulse_polarity.txt" in result.stderr
 
 
 @pytest.mark.parametrize("pulse, edge", [

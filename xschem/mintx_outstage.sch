@@ -17,13 +17,13 @@ C {iopin.sym} -400 -240 0 0 {name=p10 lab=gc}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=gd}
 C {iopin.sym} -400 -160 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -400 -120 0 0 {name=p13 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MA l=0.13u w=9.9u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {9 units of 1.1 um, outer push lobe} 40 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MA l=0.13u w=11.25u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {9 units, outer push lobe} 40 30 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 100 0 0 {name=l1 lab=ga}
 C {lab_pin.sym} 20 70 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 130 0 1 {name=l3 lab=out}
 C {lab_pin.sym} 20 100 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=MArep l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=MArep l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {one finger of MA, drawn among its fingers} 340 30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 100 0 0 {name=l5 lab=ra}
 C {lab_pin.sym} 320 70 0 1 {name=l6 lab=vdd}
@@ -43,13 +43,13 @@ C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=CArep model=cap_cmim w=6e-6 l=6e-6
 T {holds the replica through a pulse} 1240 30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 70 0 0 {name=l15 lab=ra}
 C {lab_pin.sym} 1200 130 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MC l=0.13u w=21u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {20 units of 1.05 um, inner push lobe} 40 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MC l=0.13u w=25u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20 units, inner push lobe} 40 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 400 0 0 {name=l17 lab=gc}
 C {lab_pin.sym} 20 370 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 20 430 0 1 {name=l19 lab=out}
 C {lab_pin.sym} 20 400 0 1 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MCrep l=0.13u w=1.05u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MCrep l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {one finger of MC, drawn among its fingers} 340 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 400 0 0 {name=l21 lab=rc}
 C {lab_pin.sym} 320 370 0 1 {name=l22 lab=vdd}
@@ -69,8 +69,8 @@ C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=CCrep model=cap_cmim w=6e-6 l=6e-6
 T {holds the replica through a pulse} 1240 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 370 0 0 {name=l31 lab=rc}
 C {lab_pin.sym} 1200 430 0 0 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MB l=0.13u w=8.4u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {14 units, inner pull lobe} 40 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MB l=0.13u w=10.2u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {17 units, inner pull lobe} 40 630 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 700 0 0 {name=l33 lab=gb}
 C {lab_pin.sym} 20 670 0 1 {name=l34 lab=out}
 C {lab_pin.sym} 20 730 0 1 {name=l35 lab=vss}
@@ -95,8 +95,8 @@ C {sg13g2_pr/cap_cmim.sym} 1200 700 0 0 {name=CBrep model=cap_cmim w=6e-6 l=6e-6
 T {holds the replica through a pulse} 1240 630 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 670 0 0 {name=l47 lab=rb}
 C {lab_pin.sym} 1200 730 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MD l=0.13u w=6u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {10 units, outer pull lobe} 40 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MD l=0.13u w=6.6u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {11 units, outer pull lobe} 40 930 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 1000 0 0 {name=l49 lab=gd}
 C {lab_pin.sym} 20 970 0 1 {name=l50 lab=out}
 C {lab_pin.sym} 20 1030 0 1 {name=l51 lab=vss}
@@ -138,14 +138,14 @@ C {lab_pin.sym} 580 1300 0 0 {name=l73 lab=iq_p}
 C {lab_pin.sym} 620 1270 0 1 {name=l74 lab=rc}
 C {lab_pin.sym} 620 1330 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 620 1300 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1300 0 0 {name=MQN l=2u w=6.86u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1300 0 0 {name=MQN l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {wide, keeps iq_n up at slow} 940 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 1300 0 0 {name=l77 lab=iq_n}
 C {lab_pin.sym} 920 1270 0 1 {name=l78 lab=vdd}
 C {lab_pin.sym} 920 1330 0 1 {name=l79 lab=iq_n}
 C {lab_pin.sym} 920 1300 0 1 {name=l80 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1300 0 0 {name=MSB l=2u w=4.14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {29/24 of 2 uA against MQN, so pull idles like push} 1240 1230 0 0 0.2 0.2 {}
+T {29/28 of 2 uA, so pull idles like push} 1240 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 1300 0 0 {name=l81 lab=iq_n}
 C {lab_pin.sym} 1220 1270 0 1 {name=l82 lab=vdd}
 C {lab_pin.sym} 1220 1330 0 1 {name=l83 lab=rb}

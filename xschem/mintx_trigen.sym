@@ -7,57 +7,48 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -40 -120 40 120 {}
-L 4 -60 -100 -40 -100 {}
-B 5 -62.5 -102.5 -57.5 -97.5 {name=bn0 dir=in}
-T {bn0} -36 -106 0 0 0.12 0.12 {}
-L 4 -60 -80 -40 -80 {}
-B 5 -62.5 -82.5 -57.5 -77.5 {name=bn1 dir=in}
-T {bn1} -36 -86 0 0 0.12 0.12 {}
-L 4 -60 -60 -40 -60 {}
-B 5 -62.5 -62.5 -57.5 -57.5 {name=bn2 dir=in}
-T {bn2} -36 -66 0 0 0.12 0.12 {}
-L 4 -60 -40 -40 -40 {}
-B 5 -62.5 -42.5 -57.5 -37.5 {name=bn3 dir=in}
-T {bn3} -36 -46 0 0 0.12 0.12 {}
-L 4 -60 -20 -40 -20 {}
-B 5 -62.5 -22.5 -57.5 -17.5 {name=bn4 dir=in}
-T {bn4} -36 -26 0 0 0.12 0.12 {}
-L 4 -60 0 -40 0 {}
-B 5 -62.5 -2.5 -57.5 2.5 {name=bp0 dir=in}
-T {bp0} -36 -6 0 0 0.12 0.12 {}
-L 4 -60 20 -40 20 {}
-B 5 -62.5 17.5 -57.5 22.5 {name=bp1 dir=in}
-T {bp1} -36 14 0 0 0.12 0.12 {}
-L 4 -60 40 -40 40 {}
-B 5 -62.5 37.5 -57.5 42.5 {name=bp2 dir=in}
-T {bp2} -36 34 0 0 0.12 0.12 {}
-L 4 -60 60 -40 60 {}
-B 5 -62.5 57.5 -57.5 62.5 {name=bp3 dir=in}
-T {bp3} -36 54 0 0 0.12 0.12 {}
-L 4 -60 80 -40 80 {}
-B 5 -62.5 77.5 -57.5 82.5 {name=bp4 dir=in}
-T {bp4} -36 74 0 0 0.12 0.12 {}
-L 4 -60 100 -40 100 {}
-B 5 -62.5 97.5 -57.5 102.5 {name=pol dir=in}
-T {pol} -36 94 0 0 0.12 0.12 {}
-L 4 40 -100 60 -100 {}
-B 5 57.5 -102.5 62.5 -97.5 {name=na dir=out}
-T {na} 36 -106 0 1 0.12 0.12 {}
-L 4 40 -80 60 -80 {}
-B 5 57.5 -82.5 62.5 -77.5 {name=nb dir=out}
-T {nb} 36 -86 0 1 0.12 0.12 {}
-L 4 40 -60 60 -60 {}
-B 5 57.5 -62.5 62.5 -57.5 {name=nc dir=out}
-T {nc} 36 -66 0 1 0.12 0.12 {}
-L 4 40 -40 60 -40 {}
-B 5 57.5 -42.5 62.5 -37.5 {name=nd dir=out}
-T {nd} 36 -46 0 1 0.12 0.12 {}
-L 4 40 -20 60 -20 {}
-B 5 57.5 -22.5 62.5 -17.5 {name=vdd dir=inout}
-T {vdd} 36 -26 0 1 0.12 0.12 {}
-L 4 40 0 60 0 {}
-B 5 57.5 -2.5 62.5 2.5 {name=vss dir=inout}
-T {vss} 36 -6 0 1 0.12 0.12 {}
-T {@symname} -30 -140 0 0 0.15 0.15 {}
-T {@name} -30 124 0 0 0.15 0.15 {}
+B 4 -40 -90 40 90 {}
+L 4 -60 -70 -40 -70 {}
+B 5 -62.5 -72.5 -57.5 -67.5 {name=bn0 dir=in}
+T {bn0} -36 -76 0 0 0.12 0.12 {}
+L 4 -60 -50 -40 -50 {}
+B 5 -62.5 -52.5 -57.5 -47.5 {name=bn1 dir=in}
+T {bn1} -36 -56 0 0 0.12 0.12 {}
+L 4 -60 -30 -40 -30 {}
+B 5 -62.5 -32.5 -57.5 -27.5 {name=bn2 dir=in}
+T {bn2} -36 -36 0 0 0.12 0.12 {}
+L 4 -60 -10 -40 -10 {}
+B 5 -62.5 -12.5 -57.5 -7.5 {name=bn3 dir=in}
+T {bn3} -36 -16 0 0 0.12 0.12 {}
+L 4 -60 10 -40 10 {}
+B 5 -62.5 7.5 -57.5 12.5 {name=bp1 dir=in}
+T {bp1} -36 4 0 0 0.12 0.12 {}
+L 4 -60 30 -40 30 {}
+B 5 -62.5 27.5 -57.5 32.5 {name=bp2 dir=in}
+T {bp2} -36 24 0 0 0.12 0.12 {}
+L 4 -60 50 -40 50 {}
+B 5 -62.5 47.5 -57.5 52.5 {name=bp3 dir=in}
+T {bp3} -36 44 0 0 0.12 0.12 {}
+L 4 -60 70 -40 70 {}
+B 5 -62.5 67.5 -57.5 72.5 {name=bp4 dir=in}
+T {bp4} -36 64 0 0 0.12 0.12 {}
+L 4 40 -70 60 -70 {}
+B 5 57.5 -72.5 62.5 -67.5 {name=na dir=out}
+T {na} 36 -76 0 1 0.12 0.12 {}
+L 4 40 -50 60 -50 {}
+B 5 57.5 -52.5 62.5 -47.5 {name=nb dir=out}
+T {nb} 36 -56 0 1 0.12 0.12 {}
+L 4 40 -30 60 -30 {}
+B 5 57.5 -32.5 62.5 -27.5 {name=nc dir=out}
+T {nc} 36 -36 0 1 0.12 0.12 {}
+L 4 40 -10 60 -10 {}
+B 5 57.5 -12.5 62.5 -7.5 {name=nd dir=out}
+T {nd} 36 -16 0 1 0.12 0.12 {}
+L 4 40 10 60 10 {}
+B 5 57.5 7.5 62.5 12.5 {name=vdd dir=inout}
+T {vdd} 36 4 0 1 0.12 0.12 {}
+L 4 40 30 60 30 {}
+B 5 57.5 27.5 62.5 32.5 {name=vss dir=inout}
+T {vss} 36 24 0 1 0.12 0.12 {}
+T {@symname} -30 -110 0 0 0.15 0.15 {}
+T {@name} -30 94 0 0 0.15 0.15 {}
