@@ -90,6 +90,11 @@ Model lobes with a cusp at the tip
 Second fault too weak at m=2
    The planted bias fault first gave the mirror's reference m=2, which halves the lines' current. The model's PSD at fast rose only to -41.85 dBm/MHz, under the -41.3 limit, so the fault would not have been caught (design run on a scratch copy of the bias netlist, commit 7fdedfa). The planted fault uses m=3, which gave -39.6 dBm/MHz there.
 
+Two-set polarity core
+---------------------
+
+The entries below were met on the two-set triangle generator for the polarity input, which commit 53718b6 holds with its drawing and benches. It is not yet the product: the OOK core stays in place until the drawn two-set core holds the rows extracted.
+
 Series pull-ups in the opener of the polarity sets
    The first two-set triangle generator shared each tap's first inverter between the sets and gated each set in a NOR2 or NAND2 second stage. The NAND openers then rose through two PMOS in series, and at slow lobe C's window closed almost as it opened (core bench, schematic: 177 mV at slow, 323 mV at tt). Each tap now drives two identical first-stage NAND2s, one for each set, and the NAND openers are gated there, so every critical edge runs through a single PMOS or an NMOS pair.
 
