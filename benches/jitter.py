@@ -13,7 +13,7 @@ import sys
 import numpy as np
 
 from benches.benchlib import deck, environment, fixture, ngspice
-from mintx.jitter import combine
+from mintx.jitter import combine, device_noise
 from mintx.waveform import crossing, read_raw, read_wrdata
 
 LINE = "xdut.xline_p"
@@ -132,14 +132,8 @@ set filetype=ascii
 write noise_{name}.raw
 .endc"""))
     names, data = read_raw(folder / f"noise_{name}.raw")
-    freq = data[:, 0]
     own = bias = 0.0
-    for column, label in enumerate(names):
-        if not label.startswith("onoise_") or label == "onoise_spectrum":
-            continue
-        device = label.split()[0][len("onoise_n."):].rsplit(".", 1)[0] if label.startswith("onoise_n.") \
-            else label.split()[0][len("onoise_"):]
-        power = np.trapezoid(data[:, column] ** 2, freq)
+    for device, power in device_noise(names, data).items():
         shared = device.startswith("xdut.xbias.") or (device.startswith(LINE + ".")
                                                        and not STAGE_DEVICE.search(device))
         if shared:

@@ -1,6 +1,8 @@
+import numpy as np
 import pytest
 
-from mintx.jitter import combine
+from mintx.jitter import combine, device_noise
+from mintx.waveform import WaveformError
 
 
 def test_independent_parts_add_in_power():
@@ -38,3 +40,30 @@ def test_bad_parts_fail():
         combine([("s0", -0.3e-3, 1e9, None)])
     with pytest.raises(ValueError, match="no jitter parts"):
         combine([])
+
+
+# flat densities over 1 GHz: xm1 has sources of 3 and 4 nV/rtHz beside its 5 nV/rtHz total
+NOISE_NAMES = ["frequency", "inoise_spectrum", "onoise_n.xdut.xm1.nsg13_lv_nmos", "onoise_n.xdut.xm1.nsg13_lv_nmos_idid",
+               "onoise_n.xdut.xm1.nsg13_lv_nmos_flicker", "onoise_n.xdut.xr1.nr1",
+               "onoise_n.xdut.xr1.nr1_body thermal noise", "onoise_rload", "onoise_spectrum"]
+NOISE_ROW = [0, 1e-9, 5e-9, 3e-9, 4e-9, 2e-9, 2e-9, 1e-9, 30 ** 0.5 * 1e-9]
+
+
+def noise_table(row):
+    data = np.array([row, row], dtype=float)
+    data[:, 0] = [0, 1e9]
+    return data
+
+
+def test_device_noise_counts_each_device_once():
+    powers = device_noise(NOISE_NAMES, noise_table(NOISE_ROW))
+    assert powers == pytest.approx({"xdut.xm1": 25e-9, "xdut.xr1": 4e-9, "rload": 1e-9})
+
+
+def test_device_noise_must_add_up_to_the_spectrum():
+    row = list(NOISE_ROW)
+    row[-1] = 60 ** 0.5 * 1e-9
+    with pytest.raises(WaveformError, match="adds up"):
+        device_noise(NOISE_NAMES, noise_table(row))
+    with pytest.raises(WaveformError, match="onoise_spectrum"):
+        device_noise(NOISE_NAMES[:-1], noise_table(NOISE_ROW[:-1]))
