@@ -1,9 +1,9 @@
-.. written by python3 -m mintx.characteristics from the CI run (.ci/run in a clean clone of commit 0aab57a, 2026-12-21); do not edit
+.. written by python3 -m mintx.characteristics from make signoff on commit e97d04e, 2026-12-21; do not edit
 
 Electrical characteristics
 --------------------------
 
-Written by ``python3 -m mintx.characteristics`` from the CI run (.ci/run in a clean clone of commit 0aab57a, 2026-12-21). Min and max are over tt, slow and fast,
+Written by ``python3 -m mintx.characteristics`` from make signoff on commit e97d04e, 2026-12-21. Min and max are over tt, slow and fast,
 each at its own trim code, except where a row names one corner or its samples.
 
 .. list-table::
@@ -112,18 +112,18 @@ each at its own trim code, except where a row names one corner or its samples.
    * - jitter
      - pulse-centre jitter, an estimate from each stage's .noise at its switching point over its edge slew, schematic
      - at most 0.5
-     - 0.4007
-     - 0.4007
-     - 0.4563
+     - 0.2833
+     - 0.2833
+     - 0.3227
      - ps
      - whole circuit, core extracted
      - met
    * - jitter_stretch
      - stretch bound on the same estimate
      - at most 0.2
-     - 0.4007
-     - 0.4007
-     - 0.4563
+     - 0.2833
+     - 0.2833
+     - 0.3227
      - ps
      - whole circuit, core extracted
      - missed (stretch)
@@ -163,6 +163,87 @@ each at its own trim code, except where a row names one corner or its samples.
      - %
      - model, parameters from the extracted core
      - met
+   * - function_bpsk
+     - BPSK symbols at 1 Gb/s with the wrong sign or no pulse, modulator and generator on transistors, every corner
+     - at most 0
+     - 
+     - 
+     - 
+     - 
+     - none
+     - not built, pending
+   * - function_ppm
+     - PPM symbols at 500 Mb/s in the wrong slot or missing, modulator and generator on transistors, every corner
+     - at most 0
+     - 
+     - 
+     - 
+     - 
+     - none
+     - not built, pending
+   * - logic_bench
+     - symbols that the modulator's self-checking bench decodes wrongly, every mode
+     - at most 0
+     - 
+     - 
+     - 
+     - 
+     - none
+     - not built, pending
+   * - logic_reset
+     - modulator outputs unknown under and after reset, RTL and synthesised netlist
+     - at most 0
+     - 
+     - 
+     - 
+     - 
+     - none
+     - not built, pending
+   * - logic_setup_slow
+     - worst setup slack of the routed modulator at the slow Liberty corner
+     - at least 0
+     - 
+     - 
+     - 
+     - ns
+     - none
+     - not built, pending
+   * - logic_hold_slow
+     - worst hold slack of the routed modulator at the slow Liberty corner
+     - at least 0
+     - 
+     - 
+     - 
+     - ns
+     - none
+     - not built, pending
+   * - logic_setup_fast
+     - worst setup slack of the routed modulator at the fast Liberty corner
+     - at least 0
+     - 
+     - 
+     - 
+     - ns
+     - none
+     - not built, pending
+   * - logic_hold_fast
+     - worst hold slack of the routed modulator at the fast Liberty corner
+     - at least 0
+     - 
+     - 
+     - 
+     - ns
+     - none
+     - not built, pending
+   * - logic_routing
+     - violations left after detailed routing of the modulator
+     - at most 0
+     - 
+     - 
+     - 
+     - 
+     - none
+     - not built, pending
    * - ones_bandwidth
      - -10 dB band of a one after a long run of ones
      - at least 500
@@ -464,105 +545,105 @@ Printed by the jitter bench: each stage's .noise at its switching point over its
      - slow
      - fast
    * - jitter_rms_ps
-     - 0.4007
-     - 0.4409
-     - 0.4563
+     - 0.2833
+     - 0.3117
+     - 0.3227
    * - part_edge1_ps
-     - 0.0858
-     - 0.1097
-     - 0.0781
+     - 0.0606
+     - 0.0776
+     - 0.0552
    * - part_edge1_bias_ps
      - 0.0001
      - 0.0001
      - 0.0001
    * - part_edge2_ps
-     - 0.0470
-     - 0.0622
-     - 0.0372
+     - 0.0333
+     - 0.0440
+     - 0.0263
    * - part_edge2_bias_ps
      - 0.0001
      - 0.0001
      - 0.0001
    * - part_s0_ps
-     - 0.1071
-     - 0.0680
-     - 0.1680
+     - 0.0757
+     - 0.0481
+     - 0.1188
    * - part_s0_bias_ps
-     - 0.0069
-     - 0.0004
-     - 0.0295
+     - 0.0049
+     - 0.0003
+     - 0.0209
    * - part_s1_ps
-     - 0.1302
-     - 0.1013
-     - 0.1548
+     - 0.0920
+     - 0.0716
+     - 0.1094
    * - part_s1_bias_ps
-     - 0.0088
-     - 0.0006
-     - 0.0285
+     - 0.0062
+     - 0.0004
+     - 0.0202
    * - part_s2_ps
-     - 0.1231
-     - 0.0848
-     - 0.1605
+     - 0.0870
+     - 0.0600
+     - 0.1135
    * - part_s2_bias_ps
-     - 0.0081
-     - 0.0005
-     - 0.0286
+     - 0.0057
+     - 0.0004
+     - 0.0202
    * - part_s3_ps
-     - 0.1338
-     - 0.1032
-     - 0.1508
+     - 0.0946
+     - 0.0730
+     - 0.1066
    * - part_s3_bias_ps
-     - 0.0090
-     - 0.0006
-     - 0.0278
+     - 0.0064
+     - 0.0004
+     - 0.0196
    * - part_s4_ps
-     - 0.1201
-     - 0.0853
-     - 0.1567
+     - 0.0849
+     - 0.0603
+     - 0.1108
    * - part_s4_bias_ps
-     - 0.0079
-     - 0.0005
-     - 0.0279
+     - 0.0056
+     - 0.0004
+     - 0.0197
    * - part_tap4_ps
-     - 0.1383
-     - 0.1323
-     - 0.1403
+     - 0.0978
+     - 0.0936
+     - 0.0992
    * - part_tap4_bias_ps
-     - 0.0002
      - 0.0001
-     - 0.0002
+     - 0.0001
+     - 0.0001
    * - part_gate_inv1_ps
-     - 0.1609
-     - 0.2138
-     - 0.1336
+     - 0.1137
+     - 0.1512
+     - 0.0945
    * - part_gate_inv1_bias_ps
      - 0.0001
      - 0.0001
      - 0.0001
    * - part_gate_inv2_ps
-     - 0.1227
-     - 0.1704
-     - 0.0965
+     - 0.0867
+     - 0.1205
+     - 0.0683
    * - part_gate_inv2_bias_ps
      - 0.0001
      - 0.0001
      - 0.0001
    * - part_nor_d_ps
-     - 0.0941
-     - 0.1768
-     - 0.0684
+     - 0.0665
+     - 0.1250
+     - 0.0484
    * - part_nor_d_bias_ps
-     - 0.0005
-     - 0.0016
-     - 0.0002
+     - 0.0003
+     - 0.0012
+     - 0.0001
    * - part_gate_d_ps
-     - 0.0167
-     - 0.0206
-     - 0.0155
+     - 0.0118
+     - 0.0146
+     - 0.0109
    * - part_out_d_ps
-     - 0.0645
-     - 0.1204
-     - 0.0568
+     - 0.0456
+     - 0.0851
+     - 0.0402
 
 
 Skew samples
@@ -795,7 +876,7 @@ Printed by the skew bench, one mismatch seed a sample at tt.
 Stage delay by trim code
 ------------------------
 
-Printed by the dline bench in the trim sweep (make window, commit b3c52c6), the mean of the two lines, schematic.
+Printed by the dline bench in the trim sweep (make window on commit e97d04e), the mean of the two lines, schematic.
 
 .. list-table::
    :header-rows: 1

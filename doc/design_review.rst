@@ -133,3 +133,47 @@ The plan was reviewed before any circuit existed, by reading and by arithmetic o
      - Budgeted.
      - ``energy`` row.
 
+Polarity and modulator change
+-----------------------------
+
+The later work (a BPSK polarity input and a pulse-position mode with a synthesised modulator) was reviewed by reading and by arithmetic on ideal waveforms and the kit's Liberty figures, and by trials on copies of the drawn design's schematic netlists. The two-set core that answers R14, R15 and R19 exists as a schematic with a first drawing, held in the project's history until its extracted netlist holds the rows (see the design failures, two-set polarity core). None of these cases is covered by a sign-off row yet, and each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14 chain-jitter
+     - The pol-1 set adds a second eleven-stage path (to lobe A' on line N) beside the path to lobe D, whose margin at fast was then read as 0.46 ps against 0.5 ps (a figure 1.41 times high, see the design failures, jitter parts counted twice).
+     - medium
+     - The jitter bench estimates both polarities' paths and takes the worse.
+     - Not yet: the two-set core's jitter bench ran on its schematic only (0.297, 0.323 and 0.325 ps at tt, slow and fast). The product's jitter row covers pol 0.
+   * - R15 enable-stack
+     - An enable as a third series device in each window stack cuts the lobe current at slow to 0.45 to 0.75 of its value.
+     - high
+     - The enable acts in each set's tap chains. A disabled set's stack inputs sit at the closed level and its release gate is held off, and the holds of the two sets are in series, so stacks stay two high and no restore or hold of one set conducts in the other's window.
+     - Not yet: the core bench on the schematic gave 381, 300 and 440 mV at tt, slow and fast for pol 0 and 365, 274 and 434 mV for pol 1. The drawn two-set core gave 187 mV at slow extracted, so it does not replace the OOK core.
+   * - R16 bpsk-entry
+     - A first BPSK zero after reset finds data already low, and raising data early with pol low fires a positive pulse. Leaving BPSK after a one that does not return leaves data high.
+     - medium
+     - One idle bit on entry, the last BPSK bit always returns, and pol may change at a bit start with no data edge.
+     - Not yet: the modulator is not built.
+   * - R17 bpsk-psd
+     - A BPSK record carries 6 dB more continuous PSD than OOK at the same pulse, so the fast corner's pulse must come down to about 400 mV.
+     - medium
+     - The fast pulse held at or under about 400 mV with at least 220 mV at slow, by design.
+     - Not yet: the model's BPSK and PPM records are not built.
+   * - R18 half-cycle
+     - A return made by a falling-edge flip-flop from a rising-edge register has about 0.02 ns of slack at the slow Liberty corner under the 5% derate, and one XOR makes it negative.
+     - medium
+     - Each return is a transparent-low latch fed directly from a rising-edge register.
+     - Not yet: the modulator and its flow are not built.
+   * - R19 window-kind
+     - Windows of one kind held push against pull but moved the lobe spacing by 21 to 32 ps over the corners.
+     - high
+     - Dropped. NAND windows stay rising-output stages and NOR windows falling-output stages in both polarities.
+     - Not yet: the negative pulse's bench (pulse_neg) runs on the two-set core only.

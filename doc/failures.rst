@@ -90,10 +90,13 @@ Model lobes with a cusp at the tip
 Second fault too weak at m=2
    The planted bias fault first gave the mirror's reference m=2, which halves the lines' current. The model's PSD at fast rose only to -41.85 dBm/MHz, under the -41.3 limit, so the fault would not have been caught (design run on a scratch copy of the bias netlist, commit 7fdedfa). The planted fault uses m=3, which gave -39.6 dBm/MHz there.
 
+Jitter parts counted twice
+   ngspice lists each device's total output noise beside each of its noise sources in a ``.noise`` rawfile, and the jitter bench added every column of a device. The device columns of one stage's rawfile add up to exactly twice ``onoise_spectrum``, so every part, and the jitter figures quoted before, read 1.41 times high (0.401, 0.441 and 0.456 ps at tt, slow and fast in the sign-off run at commit 0aab57a). The bench now counts each device's total once and fails where the devices do not add up to ``onoise_spectrum`` within 1%.
+
 Two-set polarity core
 ---------------------
 
-The entries below were met on the two-set triangle generator for the polarity input, which commit 53718b6 holds with its drawing and benches. It is not yet the product: the OOK core stays in place until the drawn two-set core holds the rows extracted.
+The entries below were met on the two-set triangle generator for the polarity input, which commits 08cd680 to 71fc52d hold with its drawing and benches. It is not yet the product: the OOK core stays in place until the drawn two-set core holds the rows extracted.
 
 Series pull-ups in the opener of the polarity sets
    The first two-set triangle generator shared each tap's first inverter between the sets and gated each set in a NOR2 or NAND2 second stage. The NAND openers then rose through two PMOS in series, and at slow lobe C's window closed almost as it opened (core bench, schematic: 177 mV at slow, 323 mV at tt). Each tap now drives two identical first-stage NAND2s, one for each set, and the NAND openers are gated there, so every critical edge runs through a single PMOS or an NMOS pair.
@@ -106,3 +109,18 @@ Release gate too slow to turn off
 
 Drawn polarity core slower than its schematic
    The first drawing of the two-set core (74.5 by 134 um, DRC clean, LVS matched) put 13 to 25 fF of wire on the chain outputs, against a few femtofarads of gate. In its extracted netlist the NOR openers came 30 to 40 ps late and the NAND closers 40 ps late, lobe D fell to -17 mV at tt, and the core bench gave 306, 164 and 405 mV at tt, slow and fast with the net charge at +88% at tt (``signoff run signoff/mintx_core.toml``). The second stages must be sized against the extracted wire, or the rows laid so that the chain outputs are short, before the core can replace the drawn OOK core.
+
+pol buffer too weak for a pol change with a trigger edge
+   A 2/1 um inverter pair drove the 90 um of static gate on each of polb and pold, so pol took about 500 ps to reach the chains. A pol change at the same bit start as a trigger edge then lost the pulse (func_bpsk at tt: 10 bit errors; pol needed 0.3 to 0.5 ns of setup before the data edge). Inverters of 24/12 um, polb straight from pol, brought func_bpsk at tt to 0 errors (schematic).
+
+Unequal tap wires in the drawn two-set core
+   The first drawings ran taps that feed both bands across the cell and the end taps only to one band, so the taps carried 4.5 to 23 fF of wire. The windows moved by up to 40 ps; the same loads added to the schematic took the core bench's net charge from -3% to +44% at tt and +89% at slow, while equal loads of 22 fF on every tap kept all four lobes. A redrawing put each end tap's dummy first stage in the other band and gave every tap the same route (8.6 to 9.2 fF), but it moved the first stages away from their second stages, whose outputs then carried 6 to 16 fF, unequally, and the pulse stayed unbalanced (187 mV at slow extracted).
+
+NAND and NOR chains drift apart at slow
+   In the whole circuit at slow (schematic) the band below 3.1 GHz was only 7 to 9 dB down for both polarities over every resizing tried (NOR stacks, closers, openers), with lobe spacings of 89, 80 and 40 ps. Each window is the difference of an opener chain and a closer chain whose stages differ in kind and fanout (a gated NAND2 and an inverter against an ungated NAND2 and a NOR2 beside a release-gate NAND2), so their delays do not track over process, supply and temperature. A trial of dual chains (the NAND sets gated in a first NAND2 and the NOR sets in a first NOR2, each followed by an inverter) made both polarities alike but moved the core bench's net charge from +82% at slow to +7% at fast, or from -38% to -14% with wider first stages, because the NOR2's series PMOS and the NAND2's series NMOS drift apart over the corners. The single-NAND2 chains of the design above held the core bench within 7 points over tt, slow and fast (-2.8%, +2.1% and -6.7% at pol 0), so the next design keeps one kind of first stage on both lines and matches the opener and closer chains stage by stage in fanout, and the layout gives every tap and every first-stage output equal wire.
+
+pol change kicks the output
+   With data idle, a pol change moved the output by 2.1 to 2.9% of the pulse's peak-to-peak at tt, slow and fast (schematic, pol_step bench, against 2%). The gate nodes dipped by about 0.1 V when one set's chains moved to the closed level and the other's left it, and the output gates' replicas took about a nanosecond to restore them.
+
+Negative pulse late at slow
+   The negative pulse starts on line P and the positive on line N behind the deskew rsil, so they differ by one rising against one falling stage and by the edge conditioner's rising against falling delay. At slow the negative pulse came 25 to 30 ps after the positive one (schematic), and negative bits correlated with the positive reference by only -0.58 to -0.64 in func_bpsk. The two polarities must be aligned within a few picoseconds at every corner.

@@ -1,7 +1,7 @@
 Stage-delay window
 ==================
 
-Written by ``python3 -m mintx.window`` from ``make window`` on commit b3c52c6: the dline bench on the schematic,
+Written by ``python3 -m mintx.window`` from ``make window`` on commit e97d04e: the dline bench on the schematic,
 the pulse bench on the whole circuit with the extracted core. Both lines run at one code.
 The stage delay is the mean of the two lines', from the dline bench. A window edge marked open
 is the last code swept, where every pulse row still passed.
@@ -21,62 +21,62 @@ tt
      - ringing (%)
    * - 000
      - 97.77
-     - 438
-     - 2.60
-     - 6.66
+     - 437
+     - 2.59
+     - 6.67
      - 4.6
-     - 0.38
+     - 0.39
    * - 001
      - 80.28
      - 422
-     - 3.17
+     - 3.14
      - 8.21
-     - 10.9
-     - 0.37
+     - 10.5
+     - 0.38
    * - 010
      - 69.33
-     - 399
-     - 3.63
+     - 398
+     - 3.59
      - 9.51
-     - 14.3
-     - 0.37
+     - 15.1
+     - 0.38
    * - 011
      - 62.04
      - 373
-     - 4.00
+     - 3.94
      - 10.60
-     - 14.6
-     - 0.39
+     - 15.8
+     - 0.40
    * - 100
      - 56.48
-     - 346
-     - 4.28
-     - 11.57
-     - 15.1
-     - 0.41
+     - 347
+     - 4.21
+     - 11.55
+     - 16.8
+     - 0.43
    * - 101
      - 52.73
-     - 323
-     - 4.52
-     - 12.35
-     - 15.2
-     - 0.43
+     - 325
+     - 4.42
+     - 12.32
+     - 17.3
+     - 0.45
    * - 110
      - 49.83
-     - 303
-     - 4.73
-     - 13.02
-     - 15.1
-     - 0.45
+     - 305
+     - 4.60
+     - 12.99
+     - 17.4
+     - 0.47
    * - 111
      - 47.53
-     - 286
-     - 4.91
-     - 13.54
-     - 14.6
-     - 0.47
+     - 287
+     - 4.76
+     - 13.50
+     - 15.6
+     - 0.49
 
-Window 62.08 (closed) to 76.66 ps (closed), empty less one LSB. Code 010 is nearest its centre.
+Window 62.05 (closed) to 76.78 ps (closed), empty less one LSB. Code 010 is nearest its centre.
 
 slow
 ----
@@ -95,60 +95,60 @@ slow
      - 122.38
      - 397
      - 2.05
-     - 5.28
+     - 5.29
      - 0.6
-     - 0.57
+     - 0.58
    * - 001
      - 103.11
      - 370
-     - 2.43
+     - 2.42
      - 6.35
      - 3.2
-     - 0.65
+     - 0.66
    * - 010
      - 90.98
-     - 339
-     - 2.73
+     - 340
+     - 2.71
      - 7.23
-     - 6.1
-     - 0.72
+     - 6.0
+     - 0.73
    * - 011
      - 82.87
-     - 311
-     - 2.97
-     - 7.95
-     - 8.6
-     - 0.77
+     - 312
+     - 2.94
+     - 7.94
+     - 8.3
+     - 0.78
    * - 100
      - 76.65
-     - 285
-     - 3.17
-     - 8.62
-     - 10.8
-     - 0.83
+     - 286
+     - 3.12
+     - 8.60
+     - 10.2
+     - 0.84
    * - 101
      - 72.42
-     - 264
-     - 3.33
-     - 9.12
-     - 12.6
-     - 0.88
+     - 265
+     - 3.28
+     - 9.09
+     - 11.8
+     - 0.89
    * - 110
      - 69.08
-     - 247
-     - 3.47
-     - 9.53
-     - 13.9
+     - 248
+     - 3.40
+     - 9.48
+     - 12.9
      - 0.94
    * - 111
      - 66.42
-     - 231
-     - 3.58
-     - 9.89
-     - 14.0
-     - 0.99
+     - 233
+     - 3.51
+     - 9.83
+     - 13.7
+     - 1.00
 
-Window 66.42 (open) to 73.81 ps (closed), less one LSB 69.08 to 69.57 ps. Code 110 is nearest its centre.
+Window 66.42 (open) to 71.89 ps (closed), empty less one LSB. Code 110 is nearest its centre.
 
 fast
 ----
@@ -165,59 +165,59 @@ fast
      - ringing (%)
    * - 000
      - 91.67
-     - 486
-     - 2.79
-     - 7.14
-     - 6.5
-     - 0.14
+     - 485
+     - 2.77
+     - 7.15
+     - 6.4
+     - 0.15
    * - 001
      - 72.47
-     - 473
-     - 3.56
-     - 9.19
-     - 15.1
-     - 0.14
+     - 472
+     - 3.53
+     - 9.20
+     - 15.7
+     - 0.15
    * - 010
      - 60.53
-     - 451
-     - 4.19
-     - 10.96
-     - 15.0
+     - 450
+     - 4.14
+     - 10.97
+     - 16.3
      - 0.15
    * - 011
      - 52.75
-     - 425
-     - 4.71
+     - 424
+     - 4.63
      - 12.47
-     - 14.9
-     - 0.15
+     - 16.7
+     - 0.16
    * - 100
      - 47.05
      - 397
-     - 5.18
+     - 5.06
      - 13.83
-     - 14.9
-     - 0.17
+     - 17.1
+     - 0.18
    * - 101
      - 43.23
-     - 371
-     - 5.54
-     - 15.03
-     - 14.5
-     - 0.18
+     - 372
+     - 5.38
+     - 15.01
+     - 16.9
+     - 0.19
    * - 110
      - 40.33
-     - 348
-     - 5.85
-     - 15.91
-     - 13.9
-     - 0.19
+     - 349
+     - 5.66
+     - 15.89
+     - 15.1
+     - 0.20
    * - 111
      - 38.07
      - 328
-     - 6.10
-     - 16.82
-     - 12.6
-     - 0.20
+     - 5.87
+     - 16.77
+     - 13.1
+     - 0.21
 
-Window 62.96 (closed) to 79.36 ps (closed), empty less one LSB. Code 001 is nearest its centre.
+Window 63.01 (closed) to 80.09 ps (closed), empty less one LSB. Code 001 is nearest its centre.

@@ -10,6 +10,7 @@ from mintx.window import CODES, CORNERS, printed_figures, stage_delay, sweep
 
 CONFIGS = {"mintx": "signoff/mintx.toml", "mintx_core": "signoff/mintx_core.toml"}
 MODEL_ROWS = ("model_psd", "model_agreement")
+PENDING = "signoff/pending"
 
 
 def rows_of(config):
@@ -138,8 +139,13 @@ def trim_section(window):
                       "Printed by the dline bench in the trim sweep, the mean of the two lines, schematic.")
 
 
+def pending_keys(path=PENDING):
+    return {line.split()[0] for line in Path(path).read_text().splitlines() if line.strip()}
+
+
 def table(run, label):
     lines = []
+    pending = pending_keys()
     for config, path in CONFIGS.items():
         values_file = Path(run) / config / "spec" / "values.csv"
         if not values_file.is_file():
@@ -148,7 +154,12 @@ def table(run, label):
         for row in rows_of(path):
             name = row["name"]
             if name not in values:
-                raise KeyError(f"row {name} has no value in {values_file}")
+                # a row whose part is not built yet has no figure; any other missing figure is an error
+                if f"{config}:spec:{name}" not in pending:
+                    raise KeyError(f"row {name} has no value in {values_file}")
+                lines.append([name, row.get("about", ""), limit_text(row), "", "", "", row.get("unit", ""),
+                              "none", "not built, pending"])
+                continue
             found = values[name]
             numbers = [value for _, value, _ in found]
             by_corner = {where: value for where, value, _ in found}

@@ -26,15 +26,15 @@ The trim codes of each corner are in `spice/trim.spice`, and every bench takes t
 
 | corner | code (both lines) | stage delay (ps) | window (ps) |
 |---|---|---|---|
-| tt (1.2 V, 27 C) | 010 | 69.3 | 62.1 to 76.7 |
-| slow (ss, 1.08 V, -40 C, wcs) | 110 | 69.1 | 66.4 (the last code) to 73.8 |
-| fast (ff, 1.32 V, 85 C, bcs) | 001 | 72.5 | 63.0 to 79.4 |
+| tt (1.2 V, 27 C) | 010 | 69.3 | 62.1 to 76.8 |
+| slow (ss, 1.08 V, -40 C, wcs) | 110 | 69.1 | 66.4 (the last code) to 71.9 |
+| fast (ff, 1.32 V, 85 C, bcs) | 001 | 72.5 | 63.0 to 80.1 |
 
-These are schematic runs of the dline bench and whole-circuit runs of the pulse bench with the extracted core (`make window`, commit b3c52c6). One code step moves the stage delay by 10 to 12%, more than half of the tt and fast windows, so the window less one LSB is empty there, and the skew search keeps the pairs inside the typical window itself.
+These are schematic runs of the dline bench and whole-circuit runs of the pulse bench with the extracted core (`make window`, commit e97d04e). One code step moves the stage delay by 10 to 12%, more than half of the tt and fast windows, so the window less one LSB is empty there, and the skew search keeps the pairs inside the typical window itself.
 
 ## Results
 
-Figures are from `.ci/run` (`make check`) in a clean clone of commit 0aab57a with an empty HOME, on 2026-12-21 (the CI run). mintx_core is drawn (`layout/mintx_core.tcl`) and every bench of `signoff/mintx.toml` simulates its extracted netlist (Magic, capacitance only), with the other leaves as schematics with estimated wire loads. The source column says so as "whole circuit, core extracted". The model rows come from the real-number model, whose lobe and load figures the model bench takes from the same extracted core at each corner. Worst figures are over tt, slow (ss, 1.08 V, -40 C, wcs) and fast (ff, 1.32 V, 85 C, bcs), each at its own code. The datasheet (`doc/datasheet.rst`) has every figure of the run with its minimum and maximum.
+Figures are from `make signoff` on commit e97d04e, on 2026-12-21 (the sign-off run). Every figure it shares with the earlier `.ci/run` in a clean clone of commit 0aab57a reads the same, except jitter: the jitter bench now counts each device's noise once, and the figures printed before were 1.41 times high (`doc/failures.rst`). mintx_core is drawn (`layout/mintx_core.tcl`) and every bench of `signoff/mintx.toml` simulates its extracted netlist (Magic, capacitance only), with the other leaves as schematics with estimated wire loads. The source column says so as "whole circuit, core extracted". The model rows come from the real-number model, whose lobe and load figures the model bench takes from the same extracted core at each corner. Worst figures are over tt, slow (ss, 1.08 V, -40 C, wcs) and fast (ff, 1.32 V, 85 C, bcs), each at its own code. The datasheet (`doc/datasheet.rst`) has every figure of the run with its minimum and maximum.
 
 | row | figure | limit | tt | worst corner | status | source |
 |---|---|---|---|---|---|---|
@@ -48,8 +48,8 @@ Figures are from `.ci/run` (`make check`) in a clean clone of commit 0aab57a wit
 | ringing | 0.7 ns after the centre (% of peak) | at most 10 | 0.38 | 0.94 at slow | met | whole circuit, core extracted |
 | skew | mean plus and minus 3 sigma, 30 samples at their best codes (ps) | within 5 | -7.8 to 6.7 | | open, out of reach | whole circuit, core extracted |
 | skew_untrimmed (stretch) | the same at code 010 (ps) | within 5 | -8.1 to 7.2 | | reported | whole circuit, core extracted |
-| jitter | pulse-centre jitter estimate (ps rms) | at most 0.5 | 0.401 | 0.456 at fast | met | whole circuit, core extracted |
-| jitter_stretch | the same | at most 0.2 | 0.401 | 0.456 at fast | missed (stretch) | whole circuit, core extracted |
+| jitter | pulse-centre jitter estimate (ps rms) | at most 0.5 | 0.283 | 0.323 at fast | met | whole circuit, core extracted |
+| jitter_stretch | the same | at most 0.2 | 0.283 | 0.323 at fast | missed (stretch) | whole circuit, core extracted |
 | energy | energy per pulse at 1 Gb/s (pJ) | at most 8 | 5.50 | tt only | met | whole circuit, core extracted |
 | energy_stretch | the same | at most 4 | 5.50 | tt only | missed (stretch) | whole circuit, core extracted |
 | model_psd | model PSD of a 1024-bit PRBS, 1 MHz bins (dBm/MHz) | at most -41.3 | -47.9 | -46.0 at fast | met | model, from the extracted core |
@@ -66,6 +66,12 @@ At tt the pulse peaks at 6.33 GHz, its lobes are +101, -201, +198 and -124 mV wi
 
 ![layout of mintx_core](doc/mintx_core_layout.png)
 
+## Polarity input and pulse position
+
+The specification's later work adds a BPSK polarity input (pol) and a pulse-position mode, both driven by a synthesised modulator. Neither is in this release. Their rows (function_bpsk, function_ppm and the seven logic rows) and parts stand in `signoff/pending`, and the datasheet lists them as not built.
+
+A two-set core for pol was designed and drawn: a second gate set on the neighbouring tap pairs fires the output devices in reverse order on a falling data edge, each set gated in its own tap chains, with benches for the negative pulse, a pol change with data idle and a BPSK stream. It is held in the project's history (commits 08cd680 to 71fc52d) and not in the product, because its drawing did not hold the rows extracted and its schematic left the band below 3.1 GHz only 7 to 9 dB down at slow. `doc/failures.rst` (two-set polarity core) records each failure with its cause, and `doc/design_review.rst` the review cases R14 to R19.
+
 ## Use
 
 The kit must be under `PDK_ROOT`, with ngspice 45, xschem, Magic, Verilator, a C++ compiler and the `signoff` command on the path. Python packages come from `requirements.txt` into `build/venv`.
@@ -75,7 +81,7 @@ make pulse    # simulates the whole generator at typical and writes doc/pulse_tt
 make check    # the tests and the sign-off, which .ci/run calls
 ```
 
-`make check` runs the tests of the measurement code and the model, netlists the schematics, draws the core (`make layout`), builds the model (`make model`) and runs `signoff run` on each configuration in `signoff/`. `signoff` is the project's sign-off tool and is needed to build and check the design. The last line it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints. On 8 cores `.ci/run` took 20 minutes in the CI run (03:37:38 to 03:57:55), most of it in the 30 skew samples and the model bench.
+`make check` runs the tests of the measurement code and the model, netlists the schematics, draws the core (`make layout`), builds the model (`make model`) and runs `signoff run` on each configuration in `signoff/`. `signoff` is the project's sign-off tool and is needed to build and check the design. The last line it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints. On 8 cores `.ci/run` took 20 minutes in a clean clone of commit 0aab57a (03:37:38 to 03:57:55), most of it in the 30 skew samples and the model bench.
 
 Longer runs are make targets whose results are committed.
 
