@@ -91,7 +91,7 @@ Second fault too weak at m=2
    The planted bias fault first gave the mirror's reference m=2, which halves the lines' current. The model's PSD at fast rose only to -41.85 dBm/MHz, under the -41.3 limit, so the fault would not have been caught (design run on a scratch copy of the bias netlist, commit 7fdedfa). The planted fault uses m=3, which gave -39.6 dBm/MHz there.
 
 Jitter parts counted twice
-   ngspice lists each device's total output noise beside each of its noise sources in a ``.noise`` rawfile, and the jitter bench added every column of a device. The device columns of one stage's rawfile add up to exactly twice ``onoise_spectrum``, so every part, and the jitter figures quoted before, read 1.41 times high (0.401, 0.441 and 0.456 ps at tt, slow and fast in the sign-off run at commit 0aab57a). The bench now counts each device's total once and fails where the devices do not add up to ``onoise_spectrum`` within 1%.
+   ngspice lists each device's total output noise beside each of its noise sources in a ``.noise`` rawfile, and the jitter bench added every column of a device. The device columns of one stage's rawfile add up to exactly twice ``onoise_spectrum``, so every part, and the jitter figures quoted before, read 1.41 times high (0.401, 0.441 and 0.456 ps at tt, slow and fast in the CI run at commit 0aab57a). The bench now counts each device's total once and fails where the devices do not add up to ``onoise_spectrum`` within 1%.
 
 Two-set polarity core
 ---------------------
