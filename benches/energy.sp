@@ -1,6 +1,7 @@
 mintx energy: 20 ones at 1 Gb/s, supply energy per pulse over the last 16
 .include $ROOT/benches/fixture.spice
 
+vpol pol_src 0 0
 vdata data_src 0 pulse(0 {vdd} 19.96875n 62.5p 62.5p 437.5p 1n)
 
 .save v(out) v(vsup) i(vsup)

@@ -1,4 +1,4 @@
-* bench around mintx: supply, bias, trim words and the antenna port
+* bench around mintx: supply, bias, trim words and the antenna port; each deck drives pol_src
 * code_n and code_p come from spice/trim.spice unless the deck overrides them
 
 .include $ROOT/spice/mintx.spice
@@ -23,8 +23,9 @@ rtp1 tp1 trim_p1 1k
 rtp0 tp0 trim_p0 1k
 
 rdata data_src data 50
+rpol pol_src pol 50
 
-xdut vdd 0 data ibias trim_n2 trim_n1 trim_n0 trim_p2 trim_p1 trim_p0 out mintx
+xdut vdd 0 data pol ibias trim_n2 trim_n1 trim_n0 trim_p2 trim_p1 trim_p0 out mintx
 
 * antenna port: pad, AC coupling, 50 ohm
 cpad out 0 150f

@@ -2,6 +2,7 @@ mintx func: 16-bit RZ-OOK pattern at 1 Gb/s, whole circuit
 .include $ROOT/benches/fixture.spice
 
 * pattern 0100 1101 0001 1101, bit k starts at 20 ns + k ns, 50 ps edges
+vpol pol_src 0 0
 vdata data_src 0 pwl(
 + 0 0 20.96875n 0 21.03125n {vdd} 21.46875n {vdd}
 + 21.53125n 0 23.96875n 0 24.03125n {vdd} 24.46875n {vdd}

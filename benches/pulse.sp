@@ -1,6 +1,7 @@
 mintx pulse: one isolated one, load voltage for the spectrum
 .include $ROOT/benches/fixture.spice
 
+vpol pol_src 0 0
 vdata data_src 0 pulse(0 {vdd} 19.96875n 62.5p 62.5p 437.5p 1u)
 
 .save v(out) v(out_load)

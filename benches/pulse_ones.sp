@@ -3,6 +3,7 @@ mintx pulse_ones: an isolated one after a long run of ones, out and vmid at thei
 .include $ROOT/spice/ones.spice
 
 * 24 ones settle the output gates; the measured one follows a zero
+vpol pol_src 0 0
 vdata data_src data_mid pulse(0 {vdd} 19.96875n 62.5p 62.5p 437.5p 1n 24)
 vlast data_mid 0 pulse(0 {vdd} 44.96875n 62.5p 62.5p 437.5p 1u 1)
 

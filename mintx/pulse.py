@@ -78,8 +78,10 @@ def find_lobes(times, v, t_edge, peak):
     return lobes
 
 
-def pulse_figures(t, v, t_edge):
+def pulse_figures(t, v, t_edge, polarity=1):
     t, v = as_record(t, v)
+    if polarity not in (1, -1):
+        raise WaveformError(f"polarity must be 1 or -1, got {polarity}")
 
     # baseline and pulse window
     require_span(t, t_edge - NS, t_edge + NS, "the baseline and pulse windows")
@@ -114,17 +116,52 @@ def pulse_figures(t, v, t_edge):
     values = [abs(value) for value, _, _ in lobes]
     figures["outer_inner_ratio"] = (values[0] + values[3]) / (values[1] + values[2])
     signs = [int(np.sign(value)) for value, _, _ in lobes]
-    figures["lobe_signs_ok"] = 1 if signs == [1, -1, 1, -1] else 0
+    figures["lobe_signs_ok"] = 1 if signs == [polarity, -polarity, polarity, -polarity] else 0
     return figures
+
+
+def pulse_match(t, v, t_edge, t_reference):
+    """Correlation of the pulse after t_edge with the negated pulse after t_reference, no shift."""
+    t, v = as_record(t, v)
+    pulses = []
+    for start in (t_edge, t_reference):
+        require_span(t, start - NS, start + NS, "the baseline and pulse windows")
+        baseline = uniform(t, v, STEP, start - NS, start)[1].mean()
+        pulses.append(uniform(t, v, STEP, start, start + NS)[1] - baseline)
+    pulse, reference = pulses
+    norm = np.sqrt((pulse ** 2).sum() * (reference ** 2).sum())
+    if not norm > 0:
+        raise WaveformError("no pulse after one of the two data edges")
+    return -(pulse * reference).sum() / norm
+
+
+def read_polarity(path):
+    if not path.exists():
+        return 1
+    polarity = read_value(path, "polarity")
+    if polarity not in (1, -1):
+        raise WaveformError(f"{path}: polarity must be 1 or -1, found {polarity:g}")
+    return int(polarity)
 
 
 def run_figures(folder, column):
     t, v = read_wrdata(folder / "pulse.txt", column)
-    return pulse_figures(t, v, read_value(folder / "pulse_edge.txt", "t_edge"))
+    t_edge = read_value(folder / "pulse_edge.txt", "t_edge")
+    polarity = read_polarity(folder / "pulse_polarity.txt")
+    figures = pulse_figures(t, v, t_edge, polarity)
+
+    # the negative pulse against the positive one before it
+    reference = folder / "pulse_reference.txt"
+    if polarity == -1:
+        if not reference.exists():
+            raise WaveformError(f"{reference}: missing, a negative pulse needs its positive reference")
+        figures["pol_match"] = pulse_match(t, v, t_edge, read_value(reference, "t_edge"))
+    return figures
 
 
 def main(argv=None):
-    post_command("pulse", "Figures of the isolated pulse from the pulse bench.", "pulse.txt and pulse_edge.txt",
+    post_command("pulse", "Figures of the isolated pulse from the pulse bench.",
+                 "pulse.txt, pulse_edge.txt, and for a negative pulse pulse_polarity.txt and pulse_reference.txt",
                  run_figures, argv)
 
 

@@ -7,8 +7,10 @@ E {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=ibias}
 C {opin.sym} -600 -360 0 0 {name=p2 lab=iref_n}
 C {opin.sym} -600 -320 0 0 {name=p3 lab=iref_p}
-C {opin.sym} -600 -280 0 0 {name=p4 lab=iq_p}
-C {opin.sym} -600 -240 0 0 {name=p5 lab=iq_n}
+C {opin.sym} -600 -280 0 0 {name=p4 lab=iq_p0}
+C {opin.sym} -600 -240 0 0 {name=p5 lab=iq_n0}
+C {opin.sym} -600 -120 0 0 {name=p8 lab=iq_p1}
+C {opin.sym} -600 -80 0 0 {name=p9 lab=iq_n1}
 C {iopin.sym} -600 -200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -600 -160 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=Rcasn w=0.5e-6 l=24e-6 model=rsil body=vss spiceprefix=X b=29 m=1}
@@ -73,25 +75,47 @@ C {lab_pin.sym} 740 210 0 1 {name=l41 lab=sp_p}
 C {lab_pin.sym} 700 240 0 0 {name=l42 lab=gcp}
 C {lab_pin.sym} 740 270 0 1 {name=l43 lab=iref_p}
 C {lab_pin.sym} 740 240 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 240 0 0 {name=MPmain_q l=4u w=7.68u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {4 uA to the push replicas} 990 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 240 0 0 {name=MPmain_q0 l=4u w=7.68u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4 uA to core 0's push replicas} 990 170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 980 210 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 940 240 0 0 {name=l46 lab=gmp}
-C {lab_pin.sym} 980 270 0 1 {name=l47 lab=sp_q}
+C {lab_pin.sym} 980 270 0 1 {name=l47 lab=sp_q0}
 C {lab_pin.sym} 980 240 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 240 0 0 {name=MPcas_q l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 210 0 1 {name=l49 lab=sp_q}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 240 0 0 {name=MPcas_q0 l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 210 0 1 {name=l49 lab=sp_q0}
 C {lab_pin.sym} 1180 240 0 0 {name=l50 lab=gcp}
-C {lab_pin.sym} 1220 270 0 1 {name=l51 lab=iq_p}
+C {lab_pin.sym} 1220 270 0 1 {name=l51 lab=iq_p0}
 C {lab_pin.sym} 1220 240 0 1 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 240 0 0 {name=MNmain_q l=0.5u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {4 uA from the pull replicas} 1470 170 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1460 210 0 1 {name=l53 lab=sn_q}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 240 0 0 {name=MNmain_q0 l=0.5u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 uA from core 0's pull replicas} 1470 170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1460 210 0 1 {name=l53 lab=sn_q0}
 C {lab_pin.sym} 1420 240 0 0 {name=l54 lab=gmn}
 C {lab_pin.sym} 1460 270 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1460 240 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 240 0 0 {name=MNcas_q l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 210 0 1 {name=l57 lab=iq_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 240 0 0 {name=MNcas_q0 l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 210 0 1 {name=l57 lab=iq_n0}
 C {lab_pin.sym} 1660 240 0 0 {name=l58 lab=ibias}
-C {lab_pin.sym} 1700 270 0 1 {name=l59 lab=sn_q}
+C {lab_pin.sym} 1700 270 0 1 {name=l59 lab=sn_q0}
 C {lab_pin.sym} 1700 240 0 1 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 480 0 0 {name=MPmain_q1 l=4u w=7.68u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4 uA to core 1's push replicas} 990 410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 980 450 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 940 480 0 0 {name=l102 lab=gmp}
+C {lab_pin.sym} 980 510 0 1 {name=l103 lab=sp_q1}
+C {lab_pin.sym} 980 480 0 1 {name=l104 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 480 0 0 {name=MPcas_q1 l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 450 0 1 {name=l105 lab=sp_q1}
+C {lab_pin.sym} 1180 480 0 0 {name=l106 lab=gcp}
+C {lab_pin.sym} 1220 510 0 1 {name=l107 lab=iq_p1}
+C {lab_pin.sym} 1220 480 0 1 {name=l108 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 480 0 0 {name=MNmain_q1 l=0.5u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 uA from core 1's pull replicas} 1470 410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1460 450 0 1 {name=l109 lab=sn_q1}
+C {lab_pin.sym} 1420 480 0 0 {name=l110 lab=gmn}
+C {lab_pin.sym} 1460 510 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 1460 480 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 480 0 0 {name=MNcas_q1 l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 450 0 1 {name=l113 lab=iq_n1}
+C {lab_pin.sym} 1660 480 0 0 {name=l114 lab=ibias}
+C {lab_pin.sym} 1700 510 0 1 {name=l115 lab=sn_q1}
+C {lab_pin.sym} 1700 480 0 1 {name=l116 lab=vss}

@@ -427,6 +427,10 @@ C {lab_pin.sym} 1700 2130 0 1 {name=l309 lab=b0}
 C {lab_pin.sym} 1660 2160 0 0 {name=l310 lab=n0}
 C {lab_pin.sym} 1700 2190 0 1 {name=l311 lab=vss}
 C {lab_pin.sym} 1700 2160 0 1 {name=l312 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1920 2160 0 0 {name=Cbal model=cap_cmim w=7.25e-6 l=7.25e-6 m=1 spiceprefix=X}
+T {80 fF, a sharp edge starts the line alike either way} 1950 2090 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1920 2130 0 0 {name=l600 lab=xn0}
+C {lab_pin.sym} 1920 2190 0 0 {name=l601 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MPbase1 l=0.5u w=52.2u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l313 lab=vdd}
 C {lab_pin.sym} -20 2400 0 0 {name=l314 lab=vbp}

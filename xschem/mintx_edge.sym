@@ -7,14 +7,22 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -40 0 -20 0 {}
-L 4 20 0 40 0 {}
-L 4 0 -40 0 -20 {}
-L 4 0 20 0 40 {}
-B 4 -20 -20 20 20 {}
-B 5 -42.5 -2.5 -37.5 2.5 {name=data dir=in}
-B 5 37.5 -2.5 42.5 2.5 {name=e dir=out}
-B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
-B 5 -2.5 37.5 2.5 42.5 {name=vss dir=inout}
-T {@symname} -18 -12 0 0 0.15 0.15 {}
-T {@name} 22 -22 0 0 0.15 0.15 {}
+L 4 -60 -20 -40 -20 {}
+L 4 -60 20 -40 20 {}
+L 4 40 -20 60 -20 {}
+L 4 40 20 60 20 {}
+L 4 0 -60 0 -40 {}
+L 4 0 40 0 60 {}
+B 4 -40 -40 40 40 {}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=data dir=in}
+B 5 -62.5 17.5 -57.5 22.5 {name=pol dir=in}
+B 5 57.5 -22.5 62.5 -17.5 {name=e_n dir=out}
+B 5 57.5 17.5 62.5 22.5 {name=e_p dir=out}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+T {data} -36 -26 0 0 0.15 0.15 {}
+T {pol} -36 14 0 0 0.15 0.15 {}
+T {e_n} 36 -26 0 1 0.15 0.15 {}
+T {e_p} 36 14 0 1 0.15 0.15 {}
+T {@symname} -30 -8 0 0 0.15 0.15 {}
+T {@name} 42 -52 0 0 0.15 0.15 {}
