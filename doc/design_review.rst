@@ -136,7 +136,7 @@ The plan was reviewed before any circuit existed, by reading and by arithmetic o
 Polarity and modulator change
 -----------------------------
 
-The later work (a BPSK polarity input and a pulse-position mode with a synthesised modulator) was reviewed by reading and by arithmetic on ideal waveforms and the kit's Liberty figures, and by trials on copies of the drawn design's schematic netlists. The two-set core that answers R14, R15 and R19 exists as a schematic with a first drawing, held in the project's history until its extracted netlist holds the rows (see the design failures, two-set polarity core). None of these cases is covered by a sign-off row yet, and each stands in ``signoff/pending``.
+The later work (a BPSK polarity input and a pulse-position mode with a synthesised modulator) was reviewed by reading and by arithmetic on ideal waveforms and the kit's Liberty figures, and by trials on copies of the drawn design's schematic netlists. A first answer, a second gate set in one core (R14, R15, R19), was built and drawn and missed its rows (see the design failures, two-set polarity core). Its replacement makes the polarity by line: pol picks the line that a rising data edge enters, line N drives the drawn core as before, and line P drives a second instance of the same drawn core whose gates read line P's taps in reverse slot order. R20 to R25 are the cases of that change. The modulator is not built yet, so R16 and R18 stand in ``signoff/pending`` with it.
 
 .. list-table::
    :header-rows: 1
@@ -148,32 +148,62 @@ The later work (a BPSK polarity input and a pulse-position mode with a synthesis
      - Fix
      - Covered by
    * - R14 chain-jitter
-     - The pol-1 set adds a second eleven-stage path (to lobe A' on line N) beside the path to lobe D, whose margin at fast was then read as 0.46 ps against 0.5 ps (a figure 1.41 times high, see the design failures, jitter parts counted twice).
+     - A second polarity adds a second eleven-stage path beside the path to lobe D.
      - medium
-     - The jitter bench estimates both polarities' paths and takes the worse.
-     - Not yet: the two-set core's jitter bench ran on its schematic only (0.297, 0.323 and 0.325 ps at tt, slow and fast). The product's jitter row covers pol 0.
+     - The jitter bench estimates the path to the last lobe of each polarity (lobe D of core 0 through line N, lobe A of core 1 through line P) and the row takes the worse.
+     - ``jitter`` bench at every corner, both polarities printed.
    * - R15 enable-stack
      - An enable as a third series device in each window stack cuts the lobe current at slow to 0.45 to 0.75 of its value.
      - high
-     - The enable acts in each set's tap chains. A disabled set's stack inputs sit at the closed level and its release gate is held off, and the holds of the two sets are in series, so stacks stay two high and no restore or hold of one set conducts in the other's window.
-     - Not yet: the core bench on the schematic gave 381, 300 and 440 mV at tt, slow and fast for pol 0 and 365, 274 and 434 mV for pol 1. The drawn two-set core gave 187 mV at slow extracted, so it does not replace the OOK core.
+     - No enable in any window path. The idle line never moves, so its core's gates rest at their idle levels.
+     - ``core_amplitude`` on the extracted core (the core's own configuration), and ``amplitude`` and ``neg_amplitude`` at every corner.
    * - R16 bpsk-entry
-     - A first BPSK zero after reset finds data already low, and raising data early with pol low fires a positive pulse. Leaving BPSK after a one that does not return leaves data high.
+     - With the negative pulse on a falling data edge, a first BPSK zero after reset found data already low, and a BPSK one that did not return left data high for the next OOK one.
      - medium
-     - One idle bit on entry, the last BPSK bit always returns, and pol may change at a bit start with no data edge.
-     - Not yet: the modulator is not built.
+     - Every pulse is an RZ one on a rising data edge, and pol only has to settle before data rises, so BPSK needs no idle bit on entry.
+     - ``func_bpsk`` from bench sources at every corner. The modulator's own sequences wait for the modulator (``signoff/pending``).
    * - R17 bpsk-psd
      - A BPSK record carries 6 dB more continuous PSD than OOK at the same pulse, so the fast corner's pulse must come down to about 400 mV.
      - medium
-     - The fast pulse held at or under about 400 mV with at least 220 mV at slow, by design.
-     - Not yet: the model's BPSK and PPM records are not built.
+     - The fast pulse held at or under about 400 mV with at least 220 mV at slow.
+     - Not yet: the model's BPSK and PPM records come with the modulator (``signoff/pending``).
    * - R18 half-cycle
-     - A return made by a falling-edge flip-flop from a rising-edge register has about 0.02 ns of slack at the slow Liberty corner under the 5% derate, and one XOR makes it negative.
+     - A return made by a falling-edge flip-flop from a rising-edge register has about 0.02 ns of slack at the slow Liberty corner under the 5% derate.
      - medium
      - Each return is a transparent-low latch fed directly from a rising-edge register.
-     - Not yet: the modulator and its flow are not built.
+     - Not yet: the modulator and its flow are not built (``signoff/pending``).
    * - R19 window-kind
      - Windows of one kind held push against pull but moved the lobe spacing by 21 to 32 ps over the corners.
      - high
-     - Dropped. NAND windows stay rising-output stages and NOR windows falling-output stages in both polarities.
-     - Not yet: the negative pulse's bench (pulse_neg) runs on the two-set core only.
+     - Dropped. A NAND window is a rising-output stage and a NOR window a falling-output stage on either line, so both pulses keep the same balance of push against pull.
+     - ``pulse`` and ``pulse_neg`` at every corner, and ``make crossings`` on both polarities.
+   * - R20 two-set
+     - The two-set core's chains of different kinds drifted apart over the corners, its extracted chain outputs came 30 to 40 ps late, a pol change kicked out by 2.1 to 2.9% of the pulse, and the negative pulse came 25 to 30 ps late at slow.
+     - high
+     - One line a polarity and two instances of the drawn core, core 1 on line P's taps in reverse slot order. pol is held in mintx_edge by a latch that is open while the edge is low. 6 fF of cap_cmim on line P's tap 4 balances core 1's push against pull.
+     - ``pulse_neg`` (its rows and ``pol_match``) and ``pol_step`` at every corner, ``func_bpsk``, and the planted fault ``core1_forward`` (core 1 wired in forward order), which must fail ``pol_match``.
+   * - R21 pol-sdc
+     - pol launched by a transparent-low latch at the falling clock edge and constrained 0.1 ns before the next rising edge leaves negative slack behind one port buffer.
+     - high
+     - data is the XOR of a toggling register and a latch that follows it, and pol's output delay comes from mintx_edge's latch setup less data's own delay.
+     - Not yet: the modulator and its flow are not built (``signoff/pending``).
+   * - R22 lf-window
+     - The stage-delay window came from the first cut's low-band margin, and a schematic trial of core 0 left only 0.6 dB at tt.
+     - medium
+     - Each line's window and code come from a sweep of its own polarity with the extracted core.
+     - ``make window`` on both lines (``doc/tau_window.rst``), and the low-band rows of ``pulse`` and ``pulse_neg`` at slow.
+   * - R23 skew-budget
+     - The core's 1.63 ps skew share was only partly placed, 1.24 ps of it unknown.
+     - medium
+     - The skew bench takes each polarity's own triangles in slot order and reports the worse polarity. Resizing for skew is later work.
+     - ``skew`` bench, 30 samples, both polarities printed (``signoff/pending`` while it misses).
+   * - R24 ci-time
+     - Skew on two polarities at nine transients a sample would double the bench's CPU time.
+     - medium
+     - A transient holds a positive and a negative pulse, and each sample runs only the codes whose stage delay lies in the typical window.
+     - The skew bench's CPU time in its log, and CI's wall time in the README.
+   * - R25 energy
+     - The energy budget read 3.5 pJ, against about 3.9 pJ for one line and one core switching.
+     - low
+     - Budgeted at about 4.2 pJ, with the stretch row close but not expected.
+     - ``energy`` row at tt, and the BPSK record of ``energy_bpsk``.

@@ -96,7 +96,7 @@ Jitter parts counted twice
 Two-set polarity core
 ---------------------
 
-The entries below were met on the two-set triangle generator for the polarity input, which commits 08cd680 to 71fc52d hold with its drawing and benches. It is not yet the product: the OOK core stays in place until the drawn two-set core holds the rows extracted.
+The entries below were met on the two-set triangle generator for the polarity input, which commits 08cd680 to 71fc52d hold with its drawing and benches. It never became the product. The polarity now comes from the line that a rising data edge enters, with two instances of the drawn OOK core (below).
 
 Series pull-ups in the opener of the polarity sets
    The first two-set triangle generator shared each tap's first inverter between the sets and gated each set in a NOR2 or NAND2 second stage. The NAND openers then rose through two PMOS in series, and at slow lobe C's window closed almost as it opened (core bench, schematic: 177 mV at slow, 323 mV at tt). Each tap now drives two identical first-stage NAND2s, one for each set, and the NAND openers are gated there, so every critical edge runs through a single PMOS or an NMOS pair.
@@ -124,3 +124,14 @@ pol change kicks the output
 
 Negative pulse late at slow
    The negative pulse starts on line P and the positive on line N behind the deskew rsil, so they differ by one rising against one falling stage and by the edge conditioner's rising against falling delay. At slow the negative pulse came 25 to 30 ps after the positive one (schematic), and negative bits correlated with the positive reference by only -0.58 to -0.64 in func_bpsk. The two polarities must be aligned within a few picoseconds at every corner.
+
+One line a polarity
+-------------------
+
+The entries below were met on the design in which pol picks line N or line P and line P drives a second instance of the drawn core in reverse slot order. Figures are whole-circuit runs of the ``pulse`` and ``pulse_neg`` benches with the drawn core extracted in both instances (``signoff sim``), at each corner's code.
+
+End-tap loads from the schematic trial left the negative pulse short at slow
+   The first cut carried 8 fF on line P's tap 4 and 2 fF on its tap 0, the loads that balanced core 1 in a trial with the schematic core. With the extracted core the negative pulse's band below 3.1 GHz was then only 12.2 dB down at slow. The load on tap 0 delays the opener of lobe D, the first pull lobe, and narrows it, and 4 fF there (with 8 fF on tap 4) gave 11.4 dB. With tap 0 left as line N's and 4, 6 and 7 fF on tap 4, slow gave 11.3, 13.2 and 13.1 dB. Line P now carries 6 fF of cap_cmim on tap 4 alone, which gave 15.2, 13.2 and 14.5 dB at tt, slow and fast with pol_match at 0.981, 0.984 and 0.977.
+
+pol latch too slow at slow
+   The first edge conditioner drove pol_h, which carries about 50 um of gate (the pass gate's PMOS, the hold-down and the NAND), from a 1/0.5 um latch inverter and a 6/3 um buffer. pol took about 265 ps to reach pol_h at slow, so a pol change 0.15 ns before the data edge was still under way when e rose, and those pulses of func_bpsk came 23 to 42 ps late (3 bit errors at slow, 1 at fast). The latch now drives a 4/2 um inverter, then a 12/6 um buffer for pol_h and a 4/2 um inverter from it for the pass gate's NMOS. With pol raised 0.15 ns before data at slow, the negative pulse then came within 2 ps of one whose pol settled 1.5 ns before (pol_match 0.975 against 0.984).
