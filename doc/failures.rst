@@ -134,4 +134,4 @@ End-tap loads from the schematic trial left the negative pulse short at slow
    The first cut carried 8 fF on line P's tap 4 and 2 fF on its tap 0, the loads that balanced core 1 in a trial with the schematic core. With the extracted core the negative pulse's band below 3.1 GHz was then only 12.2 dB down at slow. The load on tap 0 delays the opener of lobe D, the first pull lobe, and narrows it, and 4 fF there (with 8 fF on tap 4) gave 11.4 dB. With tap 0 left as line N's and 4, 6 and 7 fF on tap 4, slow gave 11.3, 13.2 and 13.1 dB. Line P now carries 6 fF of cap_cmim on tap 4 alone, which gave 15.2, 13.2 and 14.5 dB at tt, slow and fast with pol_match at 0.981, 0.984 and 0.977.
 
 pol latch too slow at slow
-   The first edge conditioner drove pol_h, which carries about 50 um of gate (the pass gate's PMOS, the hold-down and the NAND), from a 1/0.5 um latch inverter and a 6/3 um buffer. pol took about 265 ps to reach pol_h at slow, so a pol change 0.15 ns before the data edge was still under way when e rose, and those pulses of func_bpsk came 23 to 42 ps late (3 bit errors at slow, 1 at fast). The latch now drives a 4/2 um inverter, then a 12/6 um buffer for pol_h and a 4/2 um inverter from it for the pass gate's NMOS. With pol raised 0.15 ns before data at slow, the negative pulse then came within 2 ps of one whose pol settled 1.5 ns before (pol_match 0.975 against 0.984).
+   The first edge conditioner drove pol_h, which carries about 50 um of gate (the pass gate's PMOS, the hold-down and the NAND), from a 1/0.5 um latch inverter and a 6/3 um buffer. pol took about 265 ps to reach pol_h at slow, so a pol change 0.15 ns before the data edge was still under way when e rose, and those pulses of func_bpsk came 23 to 42 ps late (3 bit errors at slow, 1 at fast). The latch's pass gate is now 2/4 um and its inverter 6/3 um, whose output pol_b also drives the pass gate's NMOS, and a 12/6 um buffer drives pol_h. At slow pol_b then follows pol by 95 ps and pol_h by 155 ps (197 ps to 90%), and with pol raised 0.15 ns before data the negative pulse keeps pol_match at 0.985 (``pulse_neg`` at slow with its pol edge moved, a design run).
