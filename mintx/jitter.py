@@ -58,3 +58,14 @@ def device_noise(names, data):
         raise WaveformError(f"device noise adds up to {sum(powers.values()):.4g} V2, "
                             f"onoise_spectrum to {total:.4g} V2")
     return powers
+
+
+def worst(totals):
+    """The polarity of larger jitter and its figure, from {polarity: total}."""
+    if not totals:
+        raise ValueError("no jitter totals")
+    for name, value in totals.items():
+        if not (math.isfinite(value) and value >= 0):
+            raise ValueError(f"jitter total of {name!r} must be zero or positive, got {value}")
+    name = max(totals, key=totals.get)
+    return name, totals[name]

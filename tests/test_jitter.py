@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from mintx.jitter import combine, device_noise
+from mintx.jitter import combine, device_noise, worst
 from mintx.waveform import WaveformError
 
 
@@ -67,3 +67,15 @@ def test_device_noise_must_add_up_to_the_spectrum():
         device_noise(NOISE_NAMES, noise_table(row))
     with pytest.raises(WaveformError, match="onoise_spectrum"):
         device_noise(NOISE_NAMES[:-1], noise_table(NOISE_ROW[:-1]))
+
+
+@pytest.mark.parametrize("totals", [{"pos": 0.31, "neg": 0.42}, {"neg": 0.42, "pos": 0.31}])
+def test_worst_polarity_in_both_orders(totals):
+    assert worst(totals) == ("neg", 0.42)
+
+
+def test_bad_totals_fail():
+    with pytest.raises(ValueError, match="no jitter totals"):
+        worst({})
+    with pytest.raises(ValueError, match="pos"):
+        worst({"pos": float("nan"), "neg": 0.3})
