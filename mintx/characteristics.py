@@ -106,13 +106,16 @@ def jitter_section(run):
 
 def energy_section(run):
     whole = printed(Path(run) / "mintx" / "spec" / "energy" / "tt")
+    bpsk = printed(Path(run) / "mintx" / "spec" / "energy_bpsk" / "tt")
     core = printed(Path(run) / "mintx" / "spec" / "core" / "tt")
     rows = [["whole circuit, energy per pulse", f"{whole['energy_pj']:.3f}"],
             ["standing current (bias, references, replicas, idle output devices)", f"{whole['static_pj']:.3f}"],
             ["switching", f"{whole['switching_pj']:.3f}"],
+            ["whole circuit, BPSK stream, energy per pulse", f"{bpsk['energy_bpsk_pj']:.3f}"],
             ["mintx_core alone on its bench, energy per pulse", f"{core['energy_pj']:.3f}"]]
     return list_table("Energy parts", ["part at tt", "pJ"], rows,
-                      "From the energy bench (a stream of ones at 1 Gb/s, bench bias included) and the core bench.")
+                      "From the energy bench (a stream of ones at 1 Gb/s, bench bias included), the energy_bpsk "
+                      "bench (16 BPSK bits of both polarities) and the core bench.")
 
 
 def skew_section(run):

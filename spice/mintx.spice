@@ -24,8 +24,11 @@ xdummy_p4n dummy_p4 bp4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xdummy_p4p dummy_p4 bp4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
 * Core 1's last push lobe (A) follows the wide pull lobe B and is eaten by its tail. 6 fF more on
-* line P's tap 4 widens A's window and balances push against pull.
+* line P's tap 4 widens A's window and balances push against pull. 2 fF on tap 0 narrows D, the
+* negative pulse's leading lobe, whose foot otherwise reaches 15% of the pulse ahead of its bit's
+* window at fast.
 xbal_p4 bp4 vss cap_cmim w=1.95e-6 l=1.95e-6 m=1
+xbal_p0 bp0 vss cap_cmim w=1.14e-6 l=1.14e-6 m=1
 
 * wire loads, 0.15 fF/um of estimated run
 * each line input 20 um from the edge conditioner
