@@ -66,10 +66,11 @@ blocks: netlist $(VENV)/ready
 	signoff sim signoff/mintx.toml dline --corner tt
 	signoff sim signoff/mintx.toml core --corner tt
 
-# the stage-delay window of each corner from a sweep of the trim code, both lines at one code.
+# the stage-delay window of each line and corner from a sweep of the trim code, both lines at one code,
+# line N held to the positive pulse and line P to the negative one.
 # Codes outside the window miss rows, so the sweep's exit status is left to mintx.window.
 window: netlist $(VENV)/ready
-	-signoff sim signoff/mintx.toml dline pulse --corner tt,slow,fast --at code_at=0,1,2,3,4,5,6,7 -j 8 --out build/window
+	-signoff sim signoff/mintx.toml dline pulse pulse_neg --corner tt,slow,fast --at code_at=0,1,2,3,4,5,6,7 -j 3 --out build/window
 	python3 -m mintx.window build/window doc/tau_window.rst --label "commit $$(git rev-parse --short HEAD)"
 
 # the core's mean current into out in a long run of ones, which the pulse_ones bench feeds as DC.

@@ -15,13 +15,19 @@ BINARY = ROOT / "build/model/mintx_model"
 T_EDGE = 20e-9
 T_BIT = 1e-9
 PRBS_BITS = 1024
-TAPS = ("bn0", "bn1", "bn2", "bn3", "bp1", "bp2", "bp3", "bp4")
+LINE_N = ("bn0", "bn1", "bn2", "bn3", "bn4")
+LINE_P = ("bp0", "bp1", "bp2", "bp3", "bp4")
+# core port order (A, C, B, D inputs) on each line's taps, as in spice/mintx.spice
+CORE0 = ("bn0", "bn1", "bn2", "bn3", "bn1", "bn2", "bn3", "bn4")
+CORE1 = ("bp3", "bp4", "bp1", "bp2", "bp2", "bp3", "bp0", "bp1")
+IDLE_SWING = 0.05
 ISOLATED = [0, 0, 1, 0, 0, 0, 0, 0]
 
 
 def whole_circuit():
-    probes = " ".join(["v(out_load)", "v(out)"] + [f"v(xdut.{tap})" for tap in TAPS])
-    return deck("mintx model: whole circuit, one isolated one", fixture() + f"""
+    probes = " ".join(["v(out_load)", "v(out)"] + [f"v(xdut.{tap})" for tap in LINE_N + LINE_P])
+    return deck("mintx model: whole circuit, one isolated one with pol low", fixture() + f"""
+vpol pol_src 0 0
 vdata data_src 0 pulse(0 {{vdd}} 19.96875n 62.5p 62.5p 437.5p 1u)
 .save {probes}
 .control
@@ -38,28 +44,46 @@ def pwl(t, v):
     return "pwl(\n+ " + "\n+ ".join(pairs) + ")"
 
 
-def core_replay(t, taps):
-    """mintx_core alone on the real load, its tap inputs replaying the whole circuit's tap waveforms."""
-    sources = "\n".join(f"v{tap} {tap} 0 {pwl(t, taps[tap])}" for tap in TAPS)
+def idle_levels(taps):
+    """Line P's tap levels with pol low; a tap that moves means line P was not idle."""
+    swing = np.ptp(taps[LINE_N[0]])
+    levels = {}
+    for tap in LINE_P:
+        wave = taps[tap]
+        if not np.ptp(wave) <= IDLE_SWING * swing:
+            raise WaveformError(f"line P's tap {tap} moved by {np.ptp(wave) * 1e3:.0f} mV with pol low")
+        levels[tap] = float(np.mean(wave))
+    return levels
+
+
+def core_replay(t, taps, levels):
+    """Core 0 on the real load, replaying the whole circuit's line N taps, beside the idle core 1 of the top level."""
+    replayed = "\n".join(f"v{tap} {tap} 0 {pwl(t, taps[tap])}" for tap in LINE_N)
+    held = "\n".join(f"v{tap} {tap} 0 {levels[tap]:.6g}" for tap in LINE_P)
     return deck("mintx model: core on its tap waveforms", f"""
 vsup vsup 0 {{vdd}}
 rsup vsup vdd 1
 ibias 0 ibias 20u
 
 * line references held near a reference diode's level
-xbias ibias iref_n iref_p iq_p iq_n vdd 0 mintx_bias
+xbias ibias iref_n iref_p iq_p0 iq_n0 iq_p1 iq_n1 vdd 0 mintx_bias
 viref_n iref_n 0 0.6
 viref_p iref_p 0 0.6
-cw_iq_p iq_p 0 9f
-cw_iq_n iq_n 0 9f
+cw_iq_p0 iq_p0 0 9f
+cw_iq_n0 iq_n0 0 9f
+cw_iq_p1 iq_p1 0 9f
+cw_iq_n1 iq_n1 0 9f
 
-{sources}
+{replayed}
+{held}
 
-* vprobe reads the current that the core delivers into out
-xcore {" ".join(TAPS)} iq_p iq_n core vdd 0 mintx_core
+* vprobe reads the current that core 0 delivers into out
+xcore0 {" ".join(CORE0)} iq_p0 iq_n0 core vdd 0 mintx_core
 vprobe core out 0
+xcore1 {" ".join(CORE1)} iq_p1 iq_n1 out vdd 0 mintx_core
 xoutbias out vdd 0 mintx_outbias
-cw_out out 0 4.5f
+cw_out0 out 0 4.5f
+cw_out1 out 0 4.5f
 cpad out 0 150f
 ccouple out out_load 100p
 rload out_load 0 50
@@ -79,11 +103,13 @@ def main():
     if not BINARY.exists():
         sys.exit(f"{BINARY} is missing: build it with make model")
 
-    # transistors: the whole circuit, then the core on the same tap waveforms
+    # transistors: the whole circuit, then core 0 on the same tap waveforms
     ngspice(folder, "whole", whole_circuit())
-    columns = ["v(out_load)", "v(out)"] + [f"v(xdut.{tap})" for tap in TAPS]
+    columns = ["v(out_load)", "v(out)"] + [f"v(xdut.{tap})" for tap in LINE_N + LINE_P]
     t, load, _, *tap_waves = read_wrdata(folder / "whole.txt", columns)
-    ngspice(folder, "core", core_replay(t, dict(zip(TAPS, tap_waves))))
+    taps = dict(zip(LINE_N + LINE_P, tap_waves))
+    levels = idle_levels(taps)
+    ngspice(folder, "core", core_replay(t, taps, levels))
     t_core, current, out, core_load = read_wrdata(folder / "core.txt", ["i(vprobe)", "v(out)", "v(out_load)"])
 
     transistor = pulse_figures(t, load, T_EDGE)

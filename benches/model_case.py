@@ -1,4 +1,4 @@
-"""Test case for the model: the core's current and out voltage and the whole circuit's pulse from one model bench run."""
+"""Test case for the model: core 0's current and out voltage and the whole circuit's pulse from one model bench run."""
 
 import argparse
 import sys
@@ -27,7 +27,8 @@ def main(argv=None):
     except WaveformError as err:
         sys.exit(f"model_case: {err}")
     header = (f"written by python3 -m benches.model_case from {args.label}\n"
-              "time_s core_current_a out_v load_v (core on the replayed taps, and the whole circuit's load)")
+              "time_s core_current_a out_v load_v (core 0 on the replayed taps beside the idle core 1, "
+              "and the whole circuit's load)")
     np.savetxt(args.output, np.column_stack([times, current, out, load]), fmt="%.7g", header=header)
 
 

@@ -131,7 +131,10 @@ One line a polarity
 The entries below were met on the design in which pol picks line N or line P and line P drives a second instance of the drawn core in reverse slot order. Figures are whole-circuit runs of the ``pulse`` and ``pulse_neg`` benches with the drawn core extracted in both instances (``signoff sim``), at each corner's code.
 
 End-tap loads from the schematic trial left the negative pulse short at slow
-   The first cut carried 8 fF on line P's tap 4 and 2 fF on its tap 0, the loads that balanced core 1 in a trial with the schematic core. With the extracted core the negative pulse's band below 3.1 GHz was then only 12.2 dB down at slow. The load on tap 0 delays the opener of lobe D, the first pull lobe, and narrows it, and 4 fF there (with 8 fF on tap 4) gave 11.4 dB. With tap 0 left as line N's and 4, 6 and 7 fF on tap 4, slow gave 11.3, 13.2 and 13.1 dB. Line P now carries 6 fF of cap_cmim on tap 4 alone, which gave 15.2, 13.2 and 14.5 dB at tt, slow and fast with pol_match at 0.981, 0.984 and 0.977.
+   The first cut carried 8 fF on line P's tap 4 and 2 fF on its tap 0, the loads that balanced core 1 in a trial with the schematic core. With the extracted core the negative pulse's band below 3.1 GHz was then only 12.2 dB down at slow. The load on tap 0 delays the opener of lobe D, the first pull lobe, and narrows it, and 4 fF there (with 8 fF on tap 4) gave 11.4 dB. With tap 0 left as line N's and 4, 6 and 7 fF on tap 4, slow gave 11.3, 13.2 and 13.1 dB. 6 fF on tap 4 alone gave 15.2, 13.2 and 14.5 dB at tt, slow and fast with pol_match at 0.981, 0.984 and 0.977, and 2 fF came back on tap 0 for the entry below.
 
 pol latch too slow at slow
    The first edge conditioner drove pol_h, which carries about 50 um of gate (the pass gate's PMOS, the hold-down and the NAND), from a 1/0.5 um latch inverter and a 6/3 um buffer. pol took about 265 ps to reach pol_h at slow, so a pol change 0.15 ns before the data edge was still under way when e rose, and those pulses of func_bpsk came 23 to 42 ps late (3 bit errors at slow, 1 at fast). The latch's pass gate is now 2/4 um and its inverter 6/3 um, whose output pol_b also drives the pass gate's NMOS, and a 12/6 um buffer drives pol_h. At slow pol_b then follows pol by 95 ps and pol_h by 155 ps (197 ps to 90%), and with pol raised 0.15 ns before data the negative pulse keeps pol_match at 0.985 (``pulse_neg`` at slow with its pol edge moved, a design run).
+
+Negative pulse's leading lobe ahead of its window at fast
+   func's judge opens a bit's pulse window 0.15 ns before the expected centre, the data edge plus the positive reference's latency, and allows 15% of the reference's peak-to-peak outside it. The negative pulse leads with lobe D, the larger outer lobe, so its energy centre lies 13 ps ahead of the positive pulse's at every corner although the two waveforms match (pol_match 0.98). At fast three negative bits that followed a negative bit read 15.1 to 15.4% at 0.266 ns into the bit (func_bpsk, 3 bit errors), because core 1's gd had not quite returned to idle 1 ns after the previous pulse. 2 fF of cap_cmim on line P's tap 0 delays D's opener and narrows it, which brought func_bpsk at fast to 0 errors with 14.2% and cost the negative pulse's low band at slow 0.5 dB (12.7 dB). A NAND of 12 um devices for e_p, which delays the whole negative pulse instead, also gave 0 errors (14.3%) but took the worst correlation from 0.977 to 0.936.

@@ -1,4 +1,4 @@
-"""The stage-delay window of a corner, from a sweep of the trim code on the dline and pulse benches."""
+"""The stage-delay window of each line and corner, from a sweep of the trim code on the dline and pulse benches."""
 
 import argparse
 import math
@@ -10,11 +10,36 @@ from pathlib import Path
 CODES = range(8)
 CORNERS = ("tt", "slow", "fast")
 
+# each line times one polarity: its stage delay from the dline bench, its pulse from its own bench
+LINES = {
+    "N": {"delay": "tau_n_ps", "bench": "pulse", "limits": "signoff/mintx.limits.toml", "pulse": "positive"},
+    "P": {"delay": "tau_p_ps", "bench": "pulse_neg", "limits": "signoff/mintx.toml", "pulse": "negative"},
+}
+COLUMNS = [("vpp_mv", "vpp (mV)", ".0f"), ("f10_lo_ghz", "f10 low (GHz)", ".2f"),
+           ("f10_hi_ghz", "f10 high (GHz)", ".2f"), ("lf_reject_db", "low band (dB)", ".1f"),
+           ("ring_pct", "ringing (%)", ".2f")]
+MATCH_COLUMN = ("pol_match", "pol match", ".3f")
 
-def pulse_limits(limits_file):
+
+class NoWindow(ValueError):
+    """No contiguous run of codes holds every row: a result of the sweep, not a broken input."""
+
+
+def pulse_limits(limits_file, bench="pulse"):
     rows = tomllib.loads(Path(limits_file).read_text())["spec"]
     return {row["figure"].split(".", 1)[1]: (row.get("min"), row.get("max"))
-            for row in rows if row["figure"].startswith("pulse.") and not row.get("stretch")}
+            for row in rows if row["figure"].startswith(bench + ".") and not row.get("stretch")}
+
+
+def line_limits(root=Path(".")):
+    """The rows that each line's pulse must hold. Line P's bench holds every row of the pulse bench and more."""
+    limits = {line: pulse_limits(Path(root) / spec["limits"], spec["bench"]) for line, spec in LINES.items()}
+    if not limits["N"]:
+        raise ValueError("no pulse row found in the limits")
+    missing = sorted(set(limits["N"]) - set(limits["P"]))
+    if missing:
+        raise ValueError(f"the negative pulse has no row on {', '.join(missing)}")
+    return limits
 
 
 def passes(figures, limits):
@@ -53,17 +78,17 @@ def window(taus, figures, limits):
     """
     if len(taus) != len(figures) or len(taus) < 2:
         raise ValueError("need a delay and a set of figures for each of at least two codes")
-    if any(not math.isfinite(tau) or tau <= 0 for tau in taus):
+    if any(tau is None or not math.isfinite(tau) or tau <= 0 for tau in taus):
         raise ValueError(f"delays must be positive and finite, got {taus}")
     if any(later >= earlier for earlier, later in zip(taus, taus[1:])):
         raise ValueError(f"delays must fall as the code rises, got {taus}")
     ok = [passes(each, limits) for each in figures]
     if not any(ok):
-        raise ValueError("no code passes every pulse row")
+        raise NoWindow("no code passes every pulse row")
     first = ok.index(True)
     last = len(ok) - 1 - ok[::-1].index(True)
     if not all(ok[first:last + 1]):
-        raise ValueError("the passing codes are not contiguous")
+        raise NoWindow("the passing codes are not contiguous")
 
     # the slow end of the window is the low code
     high = _edge(taus[first], figures[first], taus[first - 1], figures[first - 1], limits) if first else taus[0]
@@ -78,6 +103,13 @@ def shrink(low, high, taus):
         steps = [(abs(a - at) + abs(b - at), a - b) for a, b in zip(taus, taus[1:])]
         return min(steps)[1]
     return low + lsb(low), high - lsb(high)
+
+
+def nearest_code(low, high, taus):
+    """The code nearest the centre of the window less one LSB, or of the window itself where nothing is left."""
+    inner_low, inner_high = shrink(low, high, taus)
+    centre = (inner_low + inner_high) / 2 if inner_low < inner_high else (low + high) / 2
+    return min(range(len(taus)), key=lambda code: abs(taus[code] - centre)), inner_low, inner_high
 
 
 def printed_figures(folder):
@@ -111,11 +143,19 @@ def sweep(runs, bench, corner):
     return rows
 
 
-def pulse_sweep(runs, corner):
-    """The pulse bench's figures by code; None where the post script found no pulse to measure."""
+def line_delays(rows, name, corner):
+    taus = [row.get(name) for row in rows]
+    missing = [f"{code:03b}" for code, tau in zip(CODES, taus) if tau is None]
+    if missing:
+        raise ValueError(f"the dline bench printed no {name} at {corner}, code {', '.join(missing)}")
+    return taus
+
+
+def pulse_sweep(runs, corner, bench="pulse"):
+    """A pulse bench's figures by code; None where the post script found no pulse to measure."""
     rows = []
-    for code, row in enumerate(sweep(runs, "pulse", corner)):
-        post = run_folder(runs, "pulse", corner, code) / "post.log"
+    for code, row in enumerate(sweep(runs, bench, corner)):
+        post = run_folder(runs, bench, corner, code) / "post.log"
         if not row.get("vpp_mv") and post.is_file() and "lobes" in post.read_text():
             rows.append(None)
         else:
@@ -123,35 +163,29 @@ def pulse_sweep(runs, corner):
     return rows
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m mintx.window", description=__doc__)
-    parser.add_argument("runs", type=Path, help="output folder of signoff sim over dline and pulse with --at code_at")
-    parser.add_argument("output", type=Path, help="reStructuredText table to write")
-    parser.add_argument("--limits", type=Path, default=Path("signoff/mintx.limits.toml"))
-    parser.add_argument("--corners", default=",".join(CORNERS), help="corners swept, with commas between them")
-    parser.add_argument("--label", required=True, help="the design that ran, named in the report")
-    args = parser.parse_args(argv)
-
-    limits = pulse_limits(args.limits)
-    lines = []
+def line_result(taus, pulses, limits):
+    """The window and code of one line at one corner, as a dict; 'failure' says why there is none."""
+    result = {"taus": taus, "pulses": pulses}
     try:
-        for corner in args.corners.split(","):
-            lines_at = sweep(args.runs, "dline", corner)
-            pulses = pulse_sweep(args.runs, corner)
-            taus = [stage_delay(row) for row in lines_at]
-            if None in taus:
-                raise ValueError(f"the dline bench printed no stage delay of both lines at {corner}")
-            low, high, closed_low, closed_high = window(taus, pulses, limits)
-            inner_low, inner_high = shrink(low, high, taus)
-            # where the LSB exceeds half the window, nothing is left of it and its own centre is taken
-            centre = (inner_low + inner_high) / 2 if inner_low < inner_high else (low + high) / 2
-            best = min(CODES, key=lambda code: abs(taus[code] - centre))
-            lines.append((corner, taus, pulses, low, high, closed_low, closed_high, inner_low, inner_high, best))
-    except (ValueError, KeyError) as err:
-        sys.exit(f"window: {err}")
-    args.output.write_text(report(lines, args.label))
-    for corner, _, _, low, high, _, _, inner_low, inner_high, best in lines:
-        print(f"{corner}: window {low:.2f} to {high:.2f} ps, {less(inner_low, inner_high)}, nearest code {best}")
+        low, high, closed_low, closed_high = window(taus, pulses, limits)
+    except NoWindow as err:
+        result["failure"] = str(err)
+        return result
+    code, inner_low, inner_high = nearest_code(low, high, taus)
+    result.update(low=low, high=high, closed_low=closed_low, closed_high=closed_high, inner_low=inner_low,
+                  inner_high=inner_high, code=code)
+    return result
+
+
+def evaluate(runs, corners, limits):
+    results = {}
+    for corner in corners:
+        lines_at = sweep(runs, "dline", corner)
+        for line, spec in LINES.items():
+            taus = line_delays(lines_at, spec["delay"], corner)
+            pulses = pulse_sweep(runs, corner, spec["bench"])
+            results[corner, line] = line_result(taus, pulses, limits[line])
+    return results
 
 
 def less(inner_low, inner_high):
@@ -160,30 +194,88 @@ def less(inner_low, inner_high):
     return "empty less one LSB"
 
 
-def report(lines, label):
+def summary(result):
+    if "failure" in result:
+        return f"no window ({result['failure']})"
+    return (f"window {result['low']:.2f} ({'closed' if result['closed_low'] else 'open'}) to {result['high']:.2f} ps "
+            f"({'closed' if result['closed_high'] else 'open'}), {less(result['inner_low'], result['inner_high'])}, "
+            f"code {result['code']:03b} at {result['taus'][result['code']]:.2f} ps")
+
+
+def cell(row, name, form):
+    return format(row[name], form) if name in row else "none"
+
+
+def code_table(result, columns):
+    out = [".. list-table::", "   :header-rows: 1", "", "   * - code", "     - tau (ps)"]
+    out += [f"     - {heading}" for _, heading, _ in columns]
+    for code in CODES:
+        row = result["pulses"][code]
+        out += [f"   * - {code:03b}", f"     - {result['taus'][code]:.2f}"]
+        if row is None:
+            out += ["     - no pulse of four lobes"] + ["     -"] * (len(columns) - 1)
+        else:
+            out += [f"     - {cell(row, name, form)}" for name, _, form in columns]
+    return out
+
+
+def report(results, corners, label):
     out = ["Stage-delay window", "==================", "",
            f"Written by ``python3 -m mintx.window`` from ``make window`` on {label}: the dline bench on the schematic,",
-           "the pulse bench on the whole circuit with the extracted core. Both lines run at one code.",
-           "The stage delay is the mean of the two lines', from the dline bench. A window edge marked open",
-           "is the last code swept, where every pulse row still passed.", ""]
-    for corner, taus, pulses, low, high, closed_low, closed_high, inner_low, inner_high, best in lines:
-        out += [corner, "-" * len(corner), "",
-                ".. list-table::", "   :header-rows: 1", "",
-                "   * - code", "     - tau (ps)", "     - vpp (mV)", "     - f10 low (GHz)", "     - f10 high (GHz)",
-                "     - low band (dB)", "     - ringing (%)"]
-        for code in CODES:
-            row = pulses[code]
-            if row is None:
-                out += [f"   * - {code:03b}", f"     - {taus[code]:.2f}", "     - no pulse of four lobes", "     -",
-                        "     -", "     -", "     -"]
+           "and the pulse and pulse_neg benches on the whole circuit with the extracted core. Both lines run at one",
+           "code. Line N times the positive pulse (pulse bench, pol low) and line P the negative pulse (pulse_neg",
+           "bench, pol high), so each line's window comes from its own pulse and its own stage delay. A code lies",
+           "in line P's window only where pol_match holds as well. A window edge marked open is the last code",
+           "swept, where every row still passed.", "",
+           ".. list-table::", "   :header-rows: 1", "",
+           "   * - corner", "     - line", "     - window (ps)", "     - less one LSB (ps)", "     - code",
+           "     - tau at the code (ps)"]
+    for corner in corners:
+        for line in LINES:
+            result = results[corner, line]
+            out += [f"   * - {corner}", f"     - {line}"]
+            if "failure" in result:
+                out += [f"     - none ({result['failure']})", "     -", "     -", "     -"]
                 continue
-            out += [f"   * - {code:03b}", f"     - {taus[code]:.2f}", f"     - {row['vpp_mv']:.0f}",
-                    f"     - {row['f10_lo_ghz']:.2f}", f"     - {row['f10_hi_ghz']:.2f}",
-                    f"     - {row['lf_reject_db']:.1f}", f"     - {row['ring_pct']:.2f}"]
-        out += ["", f"Window {low:.2f} ({'closed' if closed_low else 'open'}) to {high:.2f} ps "
-                    f"({'closed' if closed_high else 'open'}), {less(inner_low, inner_high)}. "
-                    f"Code {best:03b} is nearest its centre.", ""]
+            inner = (f"{result['inner_low']:.2f} to {result['inner_high']:.2f}"
+                     if result["inner_low"] < result["inner_high"] else "empty")
+            out += [f"     - {result['low']:.2f} to {result['high']:.2f}", f"     - {inner}",
+                    f"     - {result['code']:03b}", f"     - {result['taus'][result['code']]:.2f}"]
+    out.append("")
+    for corner in corners:
+        out += [corner, "-" * len(corner), ""]
+        for line, spec in LINES.items():
+            result = results[corner, line]
+            columns = COLUMNS + [MATCH_COLUMN] if spec["bench"] == "pulse_neg" else COLUMNS
+            out += [f"Line {line}, {spec['pulse']} pulse ({spec['bench']} bench):", ""]
+            out += code_table(result, columns)
+            out += ["", summary(result)[0].upper() + summary(result)[1:] + ".", ""]
     return "\n".join(out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mintx.window", description=__doc__)
+    parser.add_argument("runs", type=Path, help="output folder of signoff sim over dline, pulse and pulse_neg "
+                                                "with --at code_at")
+    parser.add_argument("output", type=Path, help="reStructuredText table to write")
+    parser.add_argument("--root", type=Path, default=Path("."), help="the project, for the limits")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corners swept, with commas between them")
+    parser.add_argument("--label", required=True, help="the design that ran, named in the report")
+    args = parser.parse_args(argv)
+
+    corners = args.corners.split(",")
+    try:
+        results = evaluate(args.runs, corners, line_limits(args.root))
+    except (ValueError, KeyError, OSError) as err:
+        sys.exit(f"window: {err}")
+    args.output.write_text(report(results, corners, args.label))
+    for (corner, line), result in results.items():
+        print(f"{corner} line {line}: {summary(result)}")
+
+    # an empty window is written to the report and still fails the target
+    failed = [f"{corner} line {line}" for (corner, line), result in results.items() if "failure" in result]
+    if failed:
+        sys.exit(f"window: no window at {', '.join(failed)}")
 
 
 if __name__ == "__main__":

@@ -7,10 +7,12 @@ import numpy as np
 import pytest
 from scipy.signal import lfilter
 
+from benches import model as replay
 from mintx import model
 from mintx.lobes import model_params
 from mintx.psd import analytic_psd, continuous_psd, prbs10
 from mintx.pulse import pulse_figures
+from mintx.waveform import WaveformError
 
 ROOT = Path(__file__).parent.parent
 BINARY = ROOT / "build/model/mintx_model"
@@ -177,3 +179,39 @@ def test_model_matches_its_transistor_pulse(binary, cases, tmp_path):
     built = pulse_figures(t_model, v_model, bits.index(1) * T_BIT)
     transistor = pulse_figures(t, load, 20e-9)
     assert abs(built["fpk_ghz"] / transistor["fpk_ghz"] - 1) < 0.05
+
+
+def idle_taps(bump_tap=None, bump=0.0):
+    t = np.linspace(19e-9, 22e-9, 3001)
+    taps = {tap: np.clip((t - 20e-9 - 70e-12 * index) / 20e-12, 0, 1) * 1.2
+            for index, tap in enumerate(replay.LINE_N)}
+    for tap, level in zip(replay.LINE_P, (1.2, 0.0, 1.2, 0.0, 1.2)):
+        taps[tap] = np.full_like(t, level)
+    if bump_tap:
+        taps[bump_tap] = taps[bump_tap] + bump * np.exp(-((t - 20.3e-9) / 50e-12) ** 2)
+    return taps
+
+
+def test_idle_line_levels_are_held():
+    levels = replay.idle_levels(idle_taps("bp3", 0.03))
+    assert levels["bp0"] == pytest.approx(1.2) and levels["bp4"] == pytest.approx(1.2)
+    assert levels["bp1"] == pytest.approx(0.0, abs=1e-3) and levels["bp3"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("tap, bump", [("bp0", -0.1), ("bp3", 0.1), ("bp2", np.nan)])
+def test_idle_line_that_moves_fails(tap, bump):
+    with pytest.raises(WaveformError, match=f"tap {tap} moved"):
+        replay.idle_levels(idle_taps(tap, bump))
+
+
+def test_replay_wires_both_cores_as_the_top_level(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path / name))
+    taps = idle_taps()
+    text = replay.core_replay(np.linspace(19e-9, 22e-9, 3001), taps, replay.idle_levels(taps))
+    assert "xcore0 bn0 bn1 bn2 bn3 bn1 bn2 bn3 bn4 iq_p0 iq_n0 core vdd 0 mintx_core" in text
+    assert "xcore1 bp3 bp4 bp1 bp2 bp2 bp3 bp0 bp1 iq_p1 iq_n1 out vdd 0 mintx_core" in text
+    assert "vbp1 bp1 0 0\n" in text and "vbp4 bp4 0 1.2\n" in text
+    top = (ROOT / "spice/mintx.spice").read_text()
+    assert "xcore0 bn0 bn1 bn2 bn3 bn1 bn2 bn3 bn4 iq_p0 iq_n0 out vdd vss mintx_core" in top
+    assert "xcore1 bp3 bp4 bp1 bp2 bp2 bp3 bp0 bp1 iq_p1 iq_n1 out vdd vss mintx_core" in top

@@ -1,6 +1,7 @@
 import pytest
+from conftest import CASES
 
-from mintx.window import passes, shrink, sweep, window
+from mintx.window import evaluate, line_limits, main, passes, run_folder, shrink, sweep, window
 
 LIMITS = {"f10_hi_ghz": (None, 10.6), "lf_reject_db": (12, None)}
 TAUS = [80.0, 76.0, 72.0, 68.0, 64.0, 60.0, 56.0, 52.0]
@@ -78,3 +79,90 @@ def test_code_without_a_pulse_fails_and_bounds_the_window():
     low, high, _, closed_high = window(TAUS, rows, LIMITS)
     assert high == 76.0
     assert closed_high
+
+
+def write_sweep(root, corner="tt", drop=None, replace=None):
+    """Run folders under root/runs from tests/cases/window_sweep.txt, and the two limits files under root/signoff."""
+    (root / "signoff").mkdir()
+    (root / "signoff/mintx.limits.toml").write_text((CASES / "window_limits.toml").read_text())
+    (root / "signoff/mintx.toml").write_text((CASES / "window_project.toml").read_text())
+    for line in (CASES / "window_sweep.txt").read_text().splitlines():
+        if not line or line.startswith("#"):
+            continue
+        bench, code, *figures = line.split()
+        folder = run_folder(root / "runs", bench, corner, int(code))
+        folder.mkdir(parents=True)
+        text = "".join(f"{name} = {value}\n" for name, value in (item.split("=") for item in figures))
+        if replace and (bench, int(code)) == replace[:2]:
+            text = text.replace(*replace[2:])
+        if drop != (bench, int(code)):
+            (folder / "run.log").write_text("ngspice log\n" + text)
+    return root / "runs"
+
+
+def test_each_line_takes_its_own_delay_and_pulse(tmp_path):
+    runs = write_sweep(tmp_path)
+    results = evaluate(runs, ["tt"], line_limits(tmp_path))
+    line_n, line_p = results["tt", "N"], results["tt", "P"]
+    # line N: 10.6 GHz at 58 ps and 12 dB at 76 ps of tau_n
+    assert (line_n["low"], line_n["high"]) == pytest.approx((58.0, 76.0))
+    assert line_n["code"] == 3
+    # line P: the same rows on tau_p, and pol_match under 0.95 from 73 ps
+    assert (line_p["low"], line_p["high"]) == pytest.approx((58.0, 73.0))
+    assert (line_p["inner_low"], line_p["inner_high"]) == pytest.approx((62.0, 69.0))
+    assert line_p["code"] == 5
+
+
+def test_limits_by_line(tmp_path):
+    write_sweep(tmp_path)
+    limits = line_limits(tmp_path)
+    assert limits["N"] == {"f10_hi_ghz": (None, 10.6), "lf_reject_db": (12, None)}
+    assert limits["P"] == {"f10_hi_ghz": (None, 10.6), "lf_reject_db": (12, None), "pol_match": (0.95, None)}
+
+
+def test_negative_pulse_without_a_pulse_row_fails(tmp_path):
+    write_sweep(tmp_path)
+    project = tmp_path / "signoff/mintx.toml"
+    project.write_text(project.read_text().replace('figure = "pulse_neg.lf_reject_db"', 'figure = "pulse_x.lf"'))
+    with pytest.raises(ValueError, match="no row on lf_reject_db"):
+        line_limits(tmp_path)
+
+
+def test_report_names_both_lines(tmp_path):
+    runs = write_sweep(tmp_path)
+    output = tmp_path / "window.rst"
+    main([str(runs), str(output), "--root", str(tmp_path), "--corners", "tt", "--label", "a test sweep"])
+    text = output.read_text()
+    assert "on a test sweep" in text
+    assert "Window 58.00 (closed) to 76.00 ps (closed), less one LSB 62.00 to 72.00 ps, code 011 at 68.00 ps." in text
+    assert "Window 58.00 (closed) to 73.00 ps (closed), less one LSB 62.00 to 69.00 ps, code 101 at 64.00 ps." in text
+    assert "     - 0.920" in text
+
+
+def test_missing_line_delay_fails(tmp_path):
+    runs = write_sweep(tmp_path, replace=("dline", 4, "tau_p_ps", "tau_x_ps"))
+    with pytest.raises(SystemExit, match="no tau_p_ps at tt, code 100"):
+        main([str(runs), str(tmp_path / "out.rst"), "--root", str(tmp_path), "--corners", "tt", "--label", "x"])
+    assert not (tmp_path / "out.rst").exists()
+
+
+def test_garbled_figure_fails(tmp_path):
+    runs = write_sweep(tmp_path, replace=("pulse_neg", 5, "pol_match = 0.990", "pol_match = 0.99x"))
+    with pytest.raises(SystemExit, match="pol_match is missing"):
+        main([str(runs), str(tmp_path / "out.rst"), "--root", str(tmp_path), "--corners", "tt", "--label", "x"])
+
+
+def test_missing_negative_run_fails(tmp_path):
+    runs = write_sweep(tmp_path, drop=("pulse_neg", 2))
+    with pytest.raises(SystemExit, match="pulse_neg/tt_code_at_2.0/run.log is missing"):
+        main([str(runs), str(tmp_path / "out.rst"), "--root", str(tmp_path), "--corners", "tt", "--label", "x"])
+
+
+def test_empty_window_is_written_and_fails(tmp_path):
+    runs = write_sweep(tmp_path)
+    project = tmp_path / "signoff/mintx.toml"
+    project.write_text(project.read_text().replace("min = 0.95", "min = 0.995"))
+    output = tmp_path / "window.rst"
+    with pytest.raises(SystemExit, match="no window at tt line P"):
+        main([str(runs), str(output), "--root", str(tmp_path), "--corners", "tt", "--label", "x"])
+    assert "No window (no code passes every pulse row)." in output.read_text()
