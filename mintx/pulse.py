@@ -9,6 +9,10 @@ F_MAX = 50e9
 LOW_BAND = 3.1e9
 LOBE_FLOOR = 0.05
 LOBE_NAMES = "abcd"
+# lobes are sought to the end of the spectrum window, so a pulse fired late by the return edge still
+# gives its lobe figures
+LOBE_SPAN = 1.5 * NS
+MATCH_FLOOR = 1e-3
 
 
 def pulse_spectrum(t, v, t_edge, peak):
@@ -59,11 +63,11 @@ def find_lobes(times, v, t_edge, peak):
         if sign[start] == 0:
             continue
         index = start + int(np.abs(v[start:stop]).argmax())
-        if abs(v[index]) >= LOBE_FLOOR * peak and t_edge <= times[index] <= t_edge + NS:
+        if abs(v[index]) >= LOBE_FLOOR * peak and t_edge <= times[index] <= t_edge + LOBE_SPAN:
             candidates.append(index)
     if len(candidates) < 4:
         raise WaveformError(f"found {len(candidates)} lobes over {LOBE_FLOOR:.0%} of the peak "
-                            "in the 1 ns after the data edge, four needed")
+                            f"in the {LOBE_SPAN / NS:g} ns after the data edge, four needed")
     chosen = sorted(sorted(candidates, key=lambda i: -abs(v[i]))[:4])
 
     lobes = []
@@ -129,10 +133,10 @@ def pulse_match(t, v, t_edge, t_reference):
         baseline = uniform(t, v, STEP, start - NS, start)[1].mean()
         pulses.append(uniform(t, v, STEP, start, start + NS)[1] - baseline)
     pulse, reference = pulses
-    norm = np.sqrt((pulse ** 2).sum() * (reference ** 2).sum())
-    if not norm > 0:
+    peaks = [np.abs(each).max() for each in pulses]
+    if min(peaks) < max(MATCH_FLOOR, LOBE_FLOOR * max(peaks)):
         raise WaveformError("no pulse after one of the two data edges")
-    return -(pulse * reference).sum() / norm
+    return -(pulse * reference).sum() / np.sqrt((pulse ** 2).sum() * (reference ** 2).sum())
 
 
 def read_polarity(path):

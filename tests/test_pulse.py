@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from conftest import PEAK_FREQUENCY, fifth_derivative, triangle_lobes, write_wrdata
-from mintx.pulse import pulse_figures
+from mintx.pulse import pulse_figures, pulse_match
 from mintx.waveform import WaveformError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -162,3 +162,56 @@ def test_main_fails_on_bad_input(tmp_path, cases, pulse, edge):
     assert result.returncode != 0
     assert result.stdout == ""
     assert result.stderr.startswith("pulse: ")
+
+
+def test_late_pulse_keeps_its_lobes():
+    # a pulse fired late, as by a return edge, keeps its last lobe past 1 ns
+    figures = pulse_figures(T, triangle_lobes(T, EDGE + 0.8e-9), EDGE)
+    assert figures["t_d_ps"] == pytest.approx(1007, abs=2)
+    assert figures["lobe_signs_ok"] == 1
+
+
+def two_pulses(second_sign, shift=0.0):
+    first = triangle_lobes(T, EDGE + 0.2e-9)
+    second = second_sign * triangle_lobes(T, EDGE + 2.2e-9 + shift)
+    return 0.6 + first + second
+
+
+def test_pulse_match_known_answers():
+    reference, edge = EDGE, EDGE + 2e-9
+    assert pulse_match(T, two_pulses(-1), edge, reference) == pytest.approx(1, abs=1e-6)
+    assert pulse_match(T, two_pulses(1), edge, reference) == pytest.approx(-1, abs=1e-6)
+    # 48 ps triangles 24 ps apart overlap by a quarter of their area
+    shifted = pulse_match(T, two_pulses(-1, 24e-12), edge, reference)
+    assert 0.5 < shifted < 0.9
+
+
+def test_pulse_match_in_both_orders():
+    # the negative pulse is judged against the earlier positive one, whichever comes first in time
+    v = 0.6 + triangle_lobes(T, EDGE + 2.2e-9) - triangle_lobes(T, EDGE + 0.2e-9)
+    assert pulse_match(T, v, EDGE, EDGE + 2e-9) == pytest.approx(1, abs=1e-6)
+
+
+def test_pulse_match_without_a_pulse_fails():
+    with pytest.raises(WaveformError, match="no pulse"):
+        pulse_match(T, np.full_like(T, 0.6), EDGE + 2e-9, EDGE)
+
+
+def test_main_negative_pulse(tmp_path, cases):
+    coarse = T[::2]
+    write_wrdata(tmp_path / "pulse.txt", coarse, {"v(out_load)": two_pulses(-1)[::2]})
+    (tmp_path / "pulse_edge.txt").write_text(f"t_edge = {EDGE + 2e-9:.6e}\n")
+    (tmp_path / "pulse_polarity.txt").write_text("polarity = -1\n")
+    result = run_main(tmp_path)
+    assert result.returncode != 0
+    assert "pulse_reference.txt" in result.stderr
+
+    (tmp_path / "pulse_reference.txt").write_text(f"t_edge = {EDGE:.6e}\n")
+    result = run_main(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "lobe_signs_ok = 1" in result.stdout
+    match = [line for line in result.stdout.splitlines() if line.startswith("pol_match = ")]
+    assert len(match) == 1 and float(match[0].split(" = ")[1]) == pytest.approx(1, abs=1e-3)
+
+    (tmp_path / "pulse_polarity.txt").write_text((cases / "text_value.txt").read_text())
+    assert run_main(tmp_path).returncode != 0
