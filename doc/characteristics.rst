@@ -1,9 +1,9 @@
-.. written by python3 -m mintx.characteristics from make signoff on commit e97d04e, 2026-12-21; do not edit
+.. written by python3 -m mintx.characteristics from make signoff on commit 8e017df, 2026-12-21, with the energy_bpsk figure from signoff sim of that bench at tt on the same commit; do not edit
 
 Electrical characteristics
 --------------------------
 
-Written by ``python3 -m mintx.characteristics`` from make signoff on commit e97d04e, 2026-12-21. Min and max are over tt, slow and fast,
+Written by ``python3 -m mintx.characteristics`` from make signoff on commit 8e017df, 2026-12-21, with the energy_bpsk figure from signoff sim of that bench at tt on the same commit. Min and max are over tt, slow and fast,
 each at its own trim code, except where a row names one corner or its samples.
 
 .. list-table::
@@ -40,138 +40,138 @@ each at its own trim code, except where a row names one corner or its samples.
    * - spectrum_bandwidth
      - width of the -10 dB band of an isolated pulse, extracted core
      - at least 500
-     - 5672
-     - 5918
-     - 6081
+     - 5638
+     - 5858
+     - 5985
      - MHz
      - whole circuit, core extracted
      - met
    * - spectrum_low_edge
      - lowest frequency at which the isolated pulse's spectrum reaches -10 dB of its peak
      - at least 3.1
-     - 3.404
-     - 3.593
-     - 3.593
+     - 3.522
+     - 3.644
+     - 3.644
      - GHz
      - whole circuit, core extracted
      - met
    * - spectrum_high_edge
      - highest frequency at which the isolated pulse's spectrum reaches -10 dB of its peak
      - at most 10.6
-     - 9.2
-     - 9.51
-     - 9.51
+     - 9.208
+     - 9.502
+     - 9.507
      - GHz
      - whole circuit, core extracted
      - met
    * - spectrum_low_band_rejection
      - spectral peak over the highest level anywhere below 3.1 GHz
      - at least 12
-     - 12.91
-     - 15.13
-     - 15.69
+     - 13.49
+     - 14.12
+     - 14.67
      - dB
      - whole circuit, core extracted
      - met
    * - amplitude
      - peak-to-peak voltage of an isolated pulse on the 50 ohm load, extracted core
      - at least 200
-     - 247.7
-     - 398.5
-     - 472
+     - 233.2
+     - 383.2
+     - 459.1
      - mV
      - whole circuit, core extracted
      - met
    * - ringing
      - largest excursion from 0.7 ns after the pulse centre on, as a share of the pulse's peak
      - at most 10
-     - 0.1503
-     - 0.383
-     - 0.9418
+     - 0.1993
+     - 0.3993
+     - 0.9326
      - %
      - whole circuit, core extracted
      - met
    * - skew
      - positive against negative triangle path, each mismatch sample at its own best trim code, schematic
      - -5 to 5
-     - -7.842
+     - -8.876
      - mean ± 3σ
-     - 6.738
+     - 13.95
      - ps
      - whole circuit, core extracted
      - missed
    * - skew_untrimmed
      - the same skew at the typical trim code, reported and not bound
      - -5 to 5
-     - -8.08
+     - -9.135
      - mean ± 3σ
-     - 7.224
+     - 14.64
      - ps
      - whole circuit, core extracted
      - missed (stretch)
    * - jitter
      - pulse-centre jitter, an estimate from each stage's .noise at its switching point over its edge slew, schematic
      - at most 0.5
-     - 0.2833
-     - 0.2833
-     - 0.3227
+     - 0.2947
+     - 0.2947
+     - 0.3291
      - ps
      - whole circuit, core extracted
      - met
    * - jitter_stretch
      - stretch bound on the same estimate
      - at most 0.2
-     - 0.2833
-     - 0.2833
-     - 0.3227
+     - 0.2947
+     - 0.2947
+     - 0.3291
      - ps
      - whole circuit, core extracted
      - missed (stretch)
    * - energy
      - supply energy per pulse at 1 Gb/s, schematic
      - at most 8
-     - 5.498
-     - 5.498
-     - 5.498
+     - 4.087
+     - 4.087
+     - 4.087
      - pJ
      - whole circuit, core extracted
      - met
    * - energy_stretch
      - stretch bound on the same energy
      - at most 4
-     - 5.498
-     - 5.498
-     - 5.498
+     - 4.087
+     - 4.087
+     - 4.087
      - pJ
      - whole circuit, core extracted
      - missed (stretch)
    * - model_psd
      - continuous PSD of the real-number model for a 1024-bit PRBS at 1 Gb/s, mean pulse removed, 1 MHz bins, widths from the extracted core
      - at most -41.3
-     - -52.44
-     - -47.91
-     - -45.96
+     - -53.05
+     - -48.36
+     - -46.41
      - dBm/MHz
      - model, parameters from the extracted core
      - met
    * - model_agreement
      - model's spectral peak frequency against the transistors' at the same corner, magnitude
      - at most 5
-     - 0.096
-     - 0.197
-     - 1.462
+     - 0.168
+     - 0.381
+     - 1.853
      - %
      - model, parameters from the extracted core
      - met
    * - function_bpsk
      - BPSK symbols at 1 Gb/s with the wrong sign or no pulse, modulator and generator on transistors, every corner
      - at most 0
+     - 0
+     - 0
+     - 0
      - 
-     - 
-     - 
-     - 
-     - none
-     - not built, pending
+     - whole circuit, core extracted
+     - met
    * - function_ppm
      - PPM symbols at 500 Mb/s in the wrong slot or missing, modulator and generator on transistors, every corner
      - at most 0
@@ -247,72 +247,153 @@ each at its own trim code, except where a row names one corner or its samples.
    * - ones_bandwidth
      - -10 dB band of a one after a long run of ones
      - at least 500
-     - 5633
-     - 5888
-     - 6058
+     - 5604
+     - 5831
+     - 5968
      - MHz
      - whole circuit, core extracted
      - met
    * - ones_low_edge
      - lower -10 dB edge of a one after a long run of ones
      - at least 3.1
-     - 3.399
-     - 3.57
-     - 3.57
+     - 3.512
+     - 3.62
+     - 3.62
      - GHz
      - whole circuit, core extracted
      - met
    * - ones_high_edge
      - upper -10 dB edge of a one after a long run of ones
      - at most 10.6
-     - 9.123
-     - 9.458
-     - 9.458
+     - 9.134
+     - 9.451
+     - 9.48
      - GHz
      - whole circuit, core extracted
      - met
    * - ones_low_band_rejection
      - peak over the level below 3.1 GHz, one after a long run of ones
      - at least 12
-     - 12.98
-     - 15.24
-     - 15.24
+     - 13.87
+     - 14.25
+     - 15.01
      - dB
      - whole circuit, core extracted
      - met
    * - ones_amplitude
      - peak-to-peak on 50 ohm of a one after a long run of ones
      - at least 200
-     - 248.8
-     - 396.3
-     - 468.6
+     - 234
+     - 381.3
+     - 456
      - mV
      - whole circuit, core extracted
      - met
    * - ones_ringing
      - ringing of a one after a long run of ones
      - at most 10
-     - 0.1435
-     - 0.2906
-     - 0.6573
+     - 0.1809
+     - 0.2903
+     - 0.5866
      - %
      - whole circuit, core extracted
      - met
+   * - neg_bandwidth
+     - -10 dB band of the negative pulse
+     - at least 500
+     - 5687
+     - 5900
+     - 5937
+     - MHz
+     - whole circuit, core extracted
+     - met
+   * - neg_low_edge
+     - lower -10 dB edge of the negative pulse
+     - at least 3.1
+     - 3.391
+     - 3.569
+     - 3.569
+     - GHz
+     - whole circuit, core extracted
+     - met
+   * - neg_high_edge
+     - upper -10 dB edge of the negative pulse
+     - at most 10.6
+     - 9.226
+     - 9.47
+     - 9.47
+     - GHz
+     - whole circuit, core extracted
+     - met
+   * - neg_low_band_rejection
+     - peak over the level below 3.1 GHz, negative pulse
+     - at least 12
+     - 12.7
+     - 15.98
+     - 15.98
+     - dB
+     - whole circuit, core extracted
+     - met
+   * - neg_amplitude
+     - peak-to-peak on 50 ohm of the negative pulse
+     - at least 200
+     - 225.6
+     - 376.7
+     - 456.3
+     - mV
+     - whole circuit, core extracted
+     - met
+   * - neg_ringing
+     - ringing of the negative pulse
+     - at most 10
+     - 0.2215
+     - 0.4118
+     - 0.8293
+     - %
+     - whole circuit, core extracted
+     - met
+   * - pol_match
+     - correlation of the negative pulse with the negated positive one, each from its own data edge, no shift
+     - at least 0.95
+     - 0.983
+     - 0.9871
+     - 0.9871
+     - 
+     - whole circuit, core extracted
+     - met
+   * - pol_step
+     - largest excursion on 50 ohm after a pol edge, with data idle or held high, over the reference pulse's peak-to-peak
+     - at most 2
+     - 0.5718
+     - 0.5718
+     - 0.8009
+     - %
+     - whole circuit, core extracted
+     - met
+   * - energy_bpsk
+     - supply energy per pulse of a 1 Gb/s BPSK stream of both polarities
+     - at most 8
+     - 4.178
+     - 4.178
+     - 4.178
+     - pJ
+     - whole circuit, core extracted
+     - met (stretch)
    * - net_charge
      - net over total charge of one pulse on the 50 ohm load, core bench
      - -5 to 5
-     - -3.759
-     - 0.722
-     - 0.722
+     - -3.896
+     - 0.7479
+     - 0.7479
      - %
      - whole circuit, core extracted
      - met
    * - core_amplitude
      - peak-to-peak of an isolated pulse on the 50 ohm load from the drawn core alone, its tap inputs driven by kit inverters one trimmed stage delay apart, extracted
      - at least 200
-     - 249.7
-     - 404.5
-     - 479
+     - 249.1
+     - 403.9
+     - 478.5
      - mV
      - core extracted
      - met
@@ -331,191 +412,191 @@ Printed by the model bench. The mask margin is against the indoor UWB emission m
      - slow
      - fast
    * - psd_max_dbm_mhz
-     - -47.914
-     - -52.443
-     - -45.958
+     - -48.361
+     - -53.054
+     - -46.407
    * - psd_max_ghz
      - 6.485
      - 6.485
      - 6.485
    * - psd_margin_db
-     - 6.614
-     - 11.143
-     - 4.658
+     - 7.061
+     - 11.754
+     - 5.107
    * - mask_margin_db
-     - -12.349
-     - -9.000
-     - -13.682
+     - -12.871
+     - -9.471
+     - -14.344
    * - mask_worst_ghz
      - 1.485
      - 1.514
      - 1.485
    * - fpk_model_ghz
-     - 6.317
-     - 6.118
-     - 6.159
+     - 6.276
+     - 6.082
+     - 6.147
    * - fpk_transistor_ghz
-     - 6.330
-     - 6.209
-     - 6.153
+     - 6.300
+     - 6.197
+     - 6.137
    * - fpk_error_pct
-     - 0.197
-     - 1.462
-     - 0.096
+     - 0.381
+     - 1.853
+     - 0.168
    * - vpp_model_mv
-     - 426.500
-     - 260.100
-     - 517.900
+     - 402.800
+     - 240.700
+     - 495.500
    * - vpp_transistor_mv
-     - 399.400
-     - 248.700
-     - 472.300
+     - 384.000
+     - 234.800
+     - 459.700
    * - r_out_ohm
-     - 47.580
-     - 47.330
-     - 47.610
+     - 46.520
+     - 46.320
+     - 46.510
    * - c_out_ff
-     - 160.600
-     - 160.700
-     - 160.600
+     - 217.900
+     - 218.300
+     - 217.600
    * - lobe_fit_error_pct
-     - 2.680
-     - 1.890
-     - 4.400
-   * - lobe_a_delay_ps
-     - 326.200
-     - 427.260
-     - 285.240
-   * - lobe_a_rise_ps
-     - 68.220
-     - 94.090
-     - 96.990
-   * - lobe_a_fall_ps
-     - 126.080
-     - 94.230
-     - 114.810
-   * - lobe_a_amp_ma
-     - 2.254
-     - 1.330
-     - 2.928
-   * - lobe_a_shape
-     - 1.975
-     - 1.592
-     - 5.097
-   * - lobe_b_delay_ps
-     - 406.020
-     - 500.220
-     - 373.860
-   * - lobe_b_rise_ps
-     - 75.240
-     - 76.030
-     - 75.170
-   * - lobe_b_fall_ps
-     - 132.970
-     - 129.560
-     - 146.900
-   * - lobe_b_amp_ma
-     - -6.257
-     - -3.605
-     - -6.983
-   * - lobe_b_shape
-     - 1.762
-     - 1.861
-     - 1.228
-   * - lobe_c_delay_ps
-     - 471.150
-     - 565.920
-     - 436.260
-   * - lobe_c_rise_ps
-     - 120.440
-     - 117.410
-     - 145.110
-   * - lobe_c_fall_ps
-     - 91.590
-     - 92.940
-     - 96.560
-   * - lobe_c_amp_ma
-     - 9.073
+     - 2.570
+     - 2.200
      - 5.100
-     - 11.391
+   * - lobe_a_delay_ps
+     - 348.000
+     - 477.870
+     - 292.460
+   * - lobe_a_rise_ps
+     - 67.330
+     - 108.270
+     - 94.620
+   * - lobe_a_fall_ps
+     - 114.520
+     - 88.880
+     - 104.370
+   * - lobe_a_amp_ma
+     - 2.117
+     - 1.229
+     - 2.809
+   * - lobe_a_shape
+     - 1.786
+     - 1.821
+     - 4.478
+   * - lobe_b_delay_ps
+     - 428.240
+     - 548.290
+     - 374.060
+   * - lobe_b_rise_ps
+     - 76.190
+     - 76.010
+     - 76.020
+   * - lobe_b_fall_ps
+     - 127.870
+     - 138.750
+     - 135.640
+   * - lobe_b_amp_ma
+     - -6.192
+     - -3.300
+     - -7.667
+   * - lobe_b_shape
+     - 2.341
+     - 1.993
+     - 2.663
+   * - lobe_c_delay_ps
+     - 490.950
+     - 613.310
+     - 435.880
+   * - lobe_c_rise_ps
+     - 117.970
+     - 114.640
+     - 128.340
+   * - lobe_c_fall_ps
+     - 90.800
+     - 98.180
+     - 88.590
+   * - lobe_c_amp_ma
+     - 8.117
+     - 5.113
+     - 9.644
    * - lobe_c_shape
-     - 5.098
-     - 5.295
-     - 5.977
+     - 4.938
+     - 5.566
+     - 4.432
    * - lobe_d_delay_ps
-     - 538.150
-     - 634.570
-     - 511.980
+     - 563.940
+     - 683.980
+     - 515.980
    * - lobe_d_rise_ps
-     - 138.440
-     - 142.000
-     - 120.150
+     - 131.090
+     - 146.180
+     - 119.050
    * - lobe_d_fall_ps
-     - 70.470
-     - 69.930
-     - 65.760
+     - 69.360
+     - 72.890
+     - 61.610
    * - lobe_d_amp_ma
-     - -2.938
-     - -1.661
-     - -2.703
+     - -2.951
+     - -1.742
+     - -3.464
    * - lobe_d_shape
-     - 3.965
-     - 4.297
-     - 4.128
+     - 3.803
+     - 4.366
+     - 3.298
    * - line_1ghz_dbm
-     - -38.010
-     - -41.890
-     - -36.680
+     - -37.700
+     - -41.370
+     - -36.280
    * - line_2ghz_dbm
-     - -38.840
-     - -41.410
-     - -38.260
+     - -38.280
+     - -41.360
+     - -37.210
    * - line_3ghz_dbm
-     - -40.200
-     - -40.640
-     - -37.970
+     - -43.780
+     - -43.970
+     - -40.570
    * - line_4ghz_dbm
-     - -28.870
-     - -32.150
-     - -26.200
+     - -29.470
+     - -32.980
+     - -26.830
    * - line_5ghz_dbm
-     - -24.080
-     - -27.990
-     - -21.680
+     - -24.460
+     - -28.530
+     - -22.130
    * - line_6ghz_dbm
-     - -22.300
-     - -26.640
-     - -20.190
+     - -22.710
+     - -27.220
+     - -20.630
    * - line_7ghz_dbm
-     - -22.650
-     - -27.360
-     - -20.890
+     - -23.150
+     - -28.000
+     - -21.350
    * - line_8ghz_dbm
-     - -24.900
-     - -29.780
-     - -23.630
+     - -25.470
+     - -30.410
+     - -24.100
    * - line_9ghz_dbm
-     - -29.130
-     - -33.670
-     - -28.730
+     - -29.670
+     - -34.140
+     - -29.060
    * - line_10ghz_dbm
-     - -35.500
-     - -38.780
-     - -37.000
+     - -35.810
+     - -39.130
+     - -37.130
    * - line_11ghz_dbm
-     - -42.290
-     - -45.290
-     - -42.340
+     - -43.660
+     - -46.090
+     - -53.410
    * - line_12ghz_dbm
-     - -45.320
-     - -53.830
-     - -40.840
+     - -52.750
+     - -57.330
+     - -54.190
 
 
 Energy parts
 ------------
 
-From the energy bench (a stream of ones at 1 Gb/s, bench bias included) and the core bench.
+From the energy bench (a stream of ones at 1 Gb/s, bench bias included), the energy_bpsk bench (16 BPSK bits of both polarities) and the core bench.
 
 .. list-table::
    :header-rows: 1
@@ -523,13 +604,15 @@ From the energy bench (a stream of ones at 1 Gb/s, bench bias included) and the 
    * - part at tt
      - pJ
    * - whole circuit, energy per pulse
-     - 5.498
+     - 4.087
    * - standing current (bias, references, replicas, idle output devices)
-     - 0.659
+     - 0.761
    * - switching
-     - 4.839
+     - 3.326
+   * - whole circuit, BPSK stream, energy per pulse
+     - 4.178
    * - mintx_core alone on its bench, energy per pulse
-     - 1.671
+     - 1.667
 
 
 Jitter parts
@@ -545,111 +628,223 @@ Printed by the jitter bench: each stage's .noise at its switching point over its
      - slow
      - fast
    * - jitter_rms_ps
-     - 0.2833
-     - 0.3117
-     - 0.3227
-   * - part_edge1_ps
-     - 0.0606
-     - 0.0776
-     - 0.0552
-   * - part_edge1_bias_ps
+     - 0.2947
+     - 0.3291
+     - 0.3184
+   * - part_pos_edge1_ps
+     - 0.0638
+     - 0.0805
+     - 0.0559
+   * - part_pos_edge1_bias_ps
      - 0.0001
      - 0.0001
      - 0.0001
-   * - part_edge2_ps
-     - 0.0333
-     - 0.0440
-     - 0.0263
-   * - part_edge2_bias_ps
+   * - part_pos_edge2_ps
+     - 0.0292
+     - 0.0397
+     - 0.0242
+   * - part_pos_edge2_bias_ps
      - 0.0001
      - 0.0001
      - 0.0001
-   * - part_s0_ps
-     - 0.0757
-     - 0.0481
-     - 0.1188
-   * - part_s0_bias_ps
-     - 0.0049
+   * - part_pos_pass_gate_ps
+     - 0.0187
+     - 0.0227
+     - 0.0137
+   * - part_pos_pass_gate_bias_ps
+     - 0.0001
+     - 0.0001
+     - 0.0001
+   * - part_pos_s0_ps
+     - 0.0614
+     - 0.0537
+     - 0.0723
+   * - part_pos_s0_bias_ps
+     - 0.0040
      - 0.0003
-     - 0.0209
-   * - part_s1_ps
-     - 0.0920
-     - 0.0716
-     - 0.1094
-   * - part_s1_bias_ps
-     - 0.0062
-     - 0.0004
-     - 0.0202
-   * - part_s2_ps
-     - 0.0870
-     - 0.0600
-     - 0.1135
-   * - part_s2_bias_ps
-     - 0.0057
-     - 0.0004
-     - 0.0202
-   * - part_s3_ps
-     - 0.0946
-     - 0.0730
-     - 0.1066
-   * - part_s3_bias_ps
+     - 0.0128
+   * - part_pos_s1_ps
+     - 0.0951
+     - 0.0713
+     - 0.1147
+   * - part_pos_s1_bias_ps
      - 0.0064
      - 0.0004
-     - 0.0196
-   * - part_s4_ps
-     - 0.0849
-     - 0.0603
-     - 0.1108
-   * - part_s4_bias_ps
+     - 0.0211
+   * - part_pos_s2_ps
+     - 0.0861
+     - 0.0596
+     - 0.1116
+   * - part_pos_s2_bias_ps
      - 0.0056
      - 0.0004
-     - 0.0197
-   * - part_tap4_ps
-     - 0.0978
-     - 0.0936
-     - 0.0992
-   * - part_tap4_bias_ps
+     - 0.0198
+   * - part_pos_s3_ps
+     - 0.0921
+     - 0.0724
+     - 0.1054
+   * - part_pos_s3_bias_ps
+     - 0.0062
+     - 0.0004
+     - 0.0194
+   * - part_pos_s4_ps
+     - 0.0847
+     - 0.0597
+     - 0.1099
+   * - part_pos_s4_bias_ps
+     - 0.0055
+     - 0.0004
+     - 0.0195
+   * - part_pos_tap4_ps
+     - 0.0788
+     - 0.0748
+     - 0.0844
+   * - part_pos_tap4_bias_ps
      - 0.0001
      - 0.0001
      - 0.0001
-   * - part_gate_inv1_ps
-     - 0.1137
-     - 0.1512
-     - 0.0945
-   * - part_gate_inv1_bias_ps
+   * - part_pos_gate_inv1_ps
+     - 0.1191
+     - 0.1567
+     - 0.0994
+   * - part_pos_gate_inv1_bias_ps
      - 0.0001
      - 0.0001
      - 0.0001
-   * - part_gate_inv2_ps
-     - 0.0867
-     - 0.1205
-     - 0.0683
-   * - part_gate_inv2_bias_ps
+   * - part_pos_gate_inv2_ps
+     - 0.0887
+     - 0.1193
+     - 0.0671
+   * - part_pos_gate_inv2_bias_ps
      - 0.0001
      - 0.0001
      - 0.0001
-   * - part_nor_d_ps
-     - 0.0665
-     - 0.1250
-     - 0.0484
-   * - part_nor_d_bias_ps
+   * - part_pos_nor_d_ps
+     - 0.0653
+     - 0.1187
+     - 0.0487
+   * - part_pos_nor_d_bias_ps
      - 0.0003
-     - 0.0012
+     - 0.0011
      - 0.0001
-   * - part_gate_d_ps
-     - 0.0118
-     - 0.0146
-     - 0.0109
-   * - part_out_d_ps
-     - 0.0456
-     - 0.0851
-     - 0.0402
+   * - part_pos_gate_d_ps
+     - 0.0121
+     - 0.0144
+     - 0.0116
+   * - part_pos_out_d_ps
+     - 0.0575
+     - 0.0976
+     - 0.0521
+   * - part_neg_edge1_ps
+     - 0.0616
+     - 0.0722
+     - 0.0581
+   * - part_neg_edge1_bias_ps
+     - 0.0001
+     - 0.0001
+     - 0.0001
+   * - part_neg_edge2_ps
+     - 0.0229
+     - 0.0261
+     - 0.0201
+   * - part_neg_edge2_bias_ps
+     - 0.0001
+     - 0.0001
+     - 0.0001
+   * - part_neg_nand_e_ps
+     - 0.0296
+     - 0.0405
+     - 0.0253
+   * - part_neg_nand_e_bias_ps
+     - 0.0001
+     - 0.0001
+     - 0.0001
+   * - part_neg_s0_ps
+     - 0.0783
+     - 0.0668
+     - 0.0883
+   * - part_neg_s0_bias_ps
+     - 0.0052
+     - 0.0004
+     - 0.0162
+   * - part_neg_s1_ps
+     - 0.0856
+     - 0.0588
+     - 0.1134
+   * - part_neg_s1_bias_ps
+     - 0.0056
+     - 0.0004
+     - 0.0201
+   * - part_neg_s2_ps
+     - 0.0927
+     - 0.0700
+     - 0.1093
+   * - part_neg_s2_bias_ps
+     - 0.0062
+     - 0.0004
+     - 0.0201
+   * - part_neg_s3_ps
+     - 0.0857
+     - 0.0594
+     - 0.1125
+   * - part_neg_s3_bias_ps
+     - 0.0056
+     - 0.0004
+     - 0.0200
+   * - part_neg_s4_ps
+     - 0.0905
+     - 0.0723
+     - 0.1016
+   * - part_neg_s4_bias_ps
+     - 0.0061
+     - 0.0004
+     - 0.0187
+   * - part_neg_tap4_ps
+     - 0.0906
+     - 0.0862
+     - 0.0982
+   * - part_neg_tap4_bias_ps
+     - 0.0002
+     - 0.0001
+     - 0.0003
+   * - part_neg_gate_inv1_ps
+     - 0.1202
+     - 0.1486
+     - 0.1009
+   * - part_neg_gate_inv1_bias_ps
+     - 0.0001
+     - 0.0001
+     - 0.0001
+   * - part_neg_gate_inv2_ps
+     - 0.1014
+     - 0.1414
+     - 0.0814
+   * - part_neg_gate_inv2_bias_ps
+     - 0.0001
+     - 0.0001
+     - 0.0001
+   * - part_neg_nand_a_ps
+     - 0.0719
+     - 0.1308
+     - 0.0510
+   * - part_neg_nand_a_bias_ps
+     - 0.0006
+     - 0.0005
+     - 0.0003
+   * - part_neg_gate_a_ps
+     - 0.0152
+     - 0.0159
+     - 0.0137
+   * - part_neg_out_a_ps
+     - 0.0694
+     - 0.1109
+     - 0.0542
 
 
 Skew samples
 ------------
 
-Printed by the skew bench, one mismatch seed a sample at tt.
+Printed by the skew bench, one mismatch seed a sample at tt. The skew and untrimmed columns are the worse polarity's, and each polarity is at its own line's best code.
 
 .. list-table::
    :header-rows: 1
@@ -657,226 +852,288 @@ Printed by the skew bench, one mismatch seed a sample at tt.
    * - seed
      - skew (ps)
      - untrimmed (ps)
+     - positive (ps)
+     - negative (ps)
      - code N
      - code P
      - tau N (ps)
      - tau P (ps)
    * - 1
-     - -1.685
-     - -1.685
+     - 1.438
+     - 1.438
+     - 1.438
+     - -1.380
      - 010
      - 010
-     - 68.10
-     - 66.25
+     - 67.97
+     - 68.45
    * - 2
-     - -2.330
-     - -2.330
+     - 3.765
+     - 3.765
+     - 3.765
+     - -0.050
      - 010
-     - 010
-     - 68.83
-     - 68.30
+     - 011
+     - 68.88
+     - 61.97
    * - 3
-     - 2.548
-     - 2.548
+     - -2.270
+     - -2.270
+     - 1.203
+     - -2.270
      - 010
      - 010
-     - 68.97
-     - 68.82
+     - 68.29
+     - 68.32
    * - 4
-     - 0.707
-     - 0.707
+     - 2.378
+     - 2.830
+     - 2.378
+     - 0.567
+     - 011
      - 010
-     - 010
-     - 68.04
-     - 68.20
+     - 61.73
+     - 69.50
    * - 5
-     - 2.626
-     - 2.626
-     - 010
-     - 010
-     - 69.95
-     - 69.38
+     - 4.581
+     - 5.181
+     - 4.581
+     - -0.629
+     - 011
+     - 011
+     - 62.61
+     - 62.42
    * - 6
-     - -2.866
-     - -2.866
+     - 2.865
+     - 3.224
+     - 2.865
+     - -0.002
+     - 011
      - 010
-     - 010
-     - 71.01
-     - 69.76
+     - 62.69
+     - 69.87
    * - 7
-     - -0.595
-     - -0.595
+     - 4.029
+     - 4.029
+     - 4.029
+     - -1.049
      - 010
      - 010
-     - 70.45
-     - 70.45
+     - 67.19
+     - 66.06
    * - 8
-     - -5.752
-     - -6.073
+     - 7.472
+     - 7.472
+     - 7.472
+     - -0.478
+     - 010
      - 011
-     - 011
-     - 65.79
-     - 63.62
+     - 68.84
+     - 62.36
    * - 9
-     - -2.844
-     - -2.844
+     - 2.983
+     - 3.480
+     - 2.983
+     - 0.167
+     - 011
      - 010
-     - 010
-     - 69.99
-     - 69.21
+     - 62.73
+     - 69.94
    * - 10
-     - -4.116
-     - -4.116
+     - 3.428
+     - 3.883
+     - 3.428
+     - -2.675
+     - 011
      - 010
-     - 010
-     - 68.85
-     - 66.86
+     - 61.79
+     - 68.77
    * - 11
-     - 0.319
-     - 0.886
+     - 2.244
+     - 2.839
+     - 2.244
+     - -1.649
      - 011
      - 011
-     - 62.83
-     - 62.52
+     - 63.16
+     - 62.86
    * - 12
-     - -0.933
-     - -0.933
-     - 010
-     - 010
-     - 69.36
-     - 69.09
+     - 3.200
+     - 3.623
+     - 3.200
+     - -1.700
+     - 011
+     - 011
+     - 63.12
+     - 62.72
    * - 13
-     - 2.595
-     - 3.354
+     - -5.716
+     - -5.935
+     - 3.642
+     - -5.716
      - 011
      - 011
-     - 62.88
-     - 63.35
+     - 63.33
+     - 63.45
    * - 14
-     - -1.914
-     - -1.914
-     - 010
-     - 010
-     - 71.90
-     - 70.41
+     - 5.005
+     - 5.720
+     - 5.005
+     - -0.923
+     - 011
+     - 011
+     - 62.42
+     - 62.19
    * - 15
-     - -1.037
-     - -1.037
+     - 5.315
+     - 5.315
+     - 5.315
+     - -1.902
      - 010
-     - 010
-     - 70.51
-     - 70.05
+     - 011
+     - 67.37
+     - 61.96
    * - 16
-     - 0.652
-     - 0.652
+     - 3.560
+     - 3.560
+     - 3.560
+     - 0.516
      - 010
      - 010
-     - 69.13
-     - 69.12
+     - 67.44
+     - 69.10
    * - 17
-     - 2.208
-     - 2.465
+     - -5.344
+     - -5.469
+     - 3.787
+     - -5.344
      - 011
      - 011
-     - 62.37
-     - 62.65
+     - 63.25
+     - 64.09
    * - 18
-     - 0.372
-     - 0.372
-     - 010
-     - 010
-     - 68.01
-     - 67.22
+     - 5.360
+     - 5.921
+     - 5.360
+     - -1.133
+     - 011
+     - 011
+     - 63.22
+     - 62.99
    * - 19
-     - 0.930
-     - 1.345
+     - 6.498
+     - 6.889
+     - 6.498
+     - -2.765
      - 011
      - 011
-     - 63.59
-     - 62.30
+     - 63.66
+     - 63.60
    * - 20
-     - 2.879
-     - 2.879
+     - 2.880
+     - 2.880
+     - 2.880
+     - -0.473
      - 010
      - 010
-     - 67.76
-     - 67.58
+     - 67.46
+     - 68.59
    * - 21
-     - -0.891
-     - -0.891
+     - 7.441
+     - 7.441
+     - 7.441
+     - -3.839
      - 010
-     - 010
-     - 69.66
-     - 69.65
+     - 011
+     - 68.84
+     - 63.45
    * - 22
-     - -0.303
-     - 0.408
-     - 011
-     - 011
-     - 63.57
-     - 63.26
+     - -4.068
+     - -4.068
+     - 1.469
+     - -4.068
+     - 010
+     - 010
+     - 68.51
+     - 69.61
    * - 23
-     - -2.712
-     - -2.712
+     - 5.518
+     - 5.518
+     - 5.518
+     - -1.469
      - 010
      - 010
-     - 72.87
-     - 71.41
+     - 68.24
+     - 67.38
    * - 24
-     - -2.052
-     - -2.052
-     - 010
-     - 010
-     - 69.91
-     - 69.29
+     - 5.347
+     - 5.816
+     - 5.347
+     - -1.556
+     - 011
+     - 011
+     - 62.40
+     - 62.34
    * - 25
-     - -4.318
-     - -4.318
-     - 010
-     - 010
-     - 67.02
-     - 65.97
+     - 5.851
+     - 6.365
+     - 5.851
+     - -1.470
+     - 011
+     - 011
+     - 62.13
+     - 62.59
    * - 26
-     - -0.150
-     - 0.606
+     - -5.240
+     - -5.429
+     - 4.505
+     - -5.240
      - 011
      - 011
-     - 63.08
-     - 62.39
+     - 61.99
+     - 61.90
    * - 27
-     - 1.657
-     - 2.233
-     - 011
-     - 011
-     - 63.24
-     - 63.73
+     - 3.330
+     - 3.330
+     - 3.330
+     - -2.731
+     - 010
+     - 010
+     - 68.03
+     - 68.40
    * - 28
-     - 4.548
-     - 4.548
+     - 1.351
+     - 1.931
+     - 1.351
+     - 0.758
+     - 011
      - 010
-     - 010
-     - 68.75
-     - 69.29
+     - 63.44
+     - 71.56
    * - 29
-     - -1.175
-     - -1.175
-     - 010
-     - 010
-     - 69.51
-     - 69.29
+     - 5.521
+     - 6.109
+     - 5.521
+     - -3.871
+     - 011
+     - 011
+     - 63.71
+     - 63.46
    * - 30
-     - -2.926
-     - -2.926
-     - 010
-     - 010
-     - 69.60
-     - 68.57
+     - -2.553
+     - -2.791
+     - 2.012
+     - -2.553
+     - 011
+     - 011
+     - 63.60
+     - 63.15
 
 
 Stage delay by trim code
 ------------------------
 
-Printed by the dline bench in the trim sweep (make window on commit e97d04e), the mean of the two lines, schematic.
+Printed by the dline bench in the trim sweep (make window on commit d2730a5), the mean of the two lines, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -886,34 +1143,34 @@ Printed by the dline bench in the trim sweep (make window on commit e97d04e), th
      - slow (ps)
      - fast (ps)
    * - 000
-     - 97.8
+     - 97.5
      - 122.4
-     - 91.7
+     - 91.6
    * - 001
-     - 80.3
+     - 79.9
      - 103.1
-     - 72.5
+     - 72.1
    * - 010
-     - 69.3
-     - 91.0
-     - 60.5
+     - 69.0
+     - 90.9
+     - 60.1
    * - 011
-     - 62.0
-     - 82.9
-     - 52.8
+     - 61.7
+     - 82.8
+     - 52.3
    * - 100
-     - 56.5
-     - 76.7
-     - 47.1
+     - 56.2
+     - 76.5
+     - 46.7
    * - 101
-     - 52.7
-     - 72.4
-     - 43.2
+     - 52.5
+     - 72.3
+     - 42.9
    * - 110
-     - 49.8
-     - 69.1
-     - 40.3
+     - 49.7
+     - 69.0
+     - 40.1
    * - 111
-     - 47.5
-     - 66.4
-     - 38.1
+     - 47.4
+     - 66.3
+     - 37.9

@@ -1,7 +1,7 @@
 MINTX impulse-radio UWB pulse generator
 =======================================
 
-MINTX turns every one of a 1 Gb/s return-to-zero on-off keyed stream into a single pulse close to a fifth-derivative Gaussian, driven straight into a 50 ohm antenna port with no filter. It is built on IHP SG13G2 from sg13_lv MOS devices at 1.2 V, rsil resistors and cap_cmim capacitors. The pulse is the sum of four lobes (positive, negative, positive, negative) from four output devices. Each device is switched by a triangle that a NAND or NOR gate forms from two taps of a current-starved delay line, so the lobe spacing is one stage delay of that line. Two lines, one for the pushing lobes (A, C) and one for the pulling lobes (B, D), are biased from a bench current and each has a 3-bit trim word, so the stage delay, and with it the pulse's spectrum, is held over process, supply and temperature.
+MINTX turns every rising data edge of a 1 Gb/s return-to-zero stream into a single pulse close to a fifth-derivative Gaussian, driven straight into a 50 ohm antenna port with no filter. A polarity input (pol) selects a positive or a negative pulse, so the same generator serves on-off keying and BPSK. It is built on IHP SG13G2 from sg13_lv MOS devices at 1.2 V, rsil resistors and cap_cmim capacitors. The pulse is the sum of four lobes from four output devices. Each device is switched by a triangle that a NAND or NOR gate forms from two taps of a current-starved delay line, so the lobe spacing is one stage delay of that line. Each polarity has its own line, biased from a bench current and trimmed by its own 3-bit word, so the stage delay, and with it the pulse's spectrum, is held over process, supply and temperature.
 
 Block diagram
 -------------
@@ -10,13 +10,12 @@ Block diagram
 
                                           iref_n   trim_n2..0
                                              ▼        ▼
-   data ──▶ mintx_edge ──e──┬──(55 ohm)──▶ mintx_dline (N) ──bn0..bn4──┐
-                            │                                          ├──▶ mintx_core ──out──┬── pad
-                            └────────────▶ mintx_dline (P) ──bp0..bp4──┘    NAND A, NOR B,     ├── mintx_outbias
-                                             ▲        ▲                     NAND C, NOR D,     └── 50 ohm port
-                                          iref_p   trim_p2..0               output stage
-                                                                                 ▲ iq_p, iq_n
-   ibias ──▶ mintx_bias ──▶ iref_n and iref_p to the lines, iq_p and iq_n to the core
+   data ──▶ mintx_edge ──e_n (pol low)──▶ mintx_dline (N) ──bn0..bn4──▶ mintx_core 0 ──┐
+   pol  ──▶    (latch)  └─e_p (pol high)─▶ mintx_dline (P) ──bp0..bp4──▶ mintx_core 1 ──┤ out
+                                             ▲        ▲                                  ├── pad
+                                          iref_p   trim_p2..0                           ├── mintx_outbias
+                                                                                         └── 50 ohm port
+   ibias ──▶ mintx_bias ──▶ iref_n and iref_p to the lines, iq_p0 and iq_n0 to core 0, iq_p1 and iq_n1 to core 1
 
 .. list-table::
    :header-rows: 1
@@ -25,17 +24,43 @@ Block diagram
    * - block
      - function
    * - mintx_edge
-     - Two inverters that square the data edge and drive both lines.
+     - Two inverters that square the data edge, a latch that holds pol while the edge is high, a pass gate enabled while pol is low that gives line N its rising edge (held low otherwise), and a NAND with pol that gives line P its falling edge (held high otherwise). The pass gate and the NAND track each other over the corners.
    * - mintx_bias
-     - Cascoded PMOS mirror from ``ibias`` to each line's reference (57 uA a line at tt) and to the replica currents ``iq_p`` and ``iq_n``.
+     - Cascoded PMOS mirror from ``ibias`` to each line's reference (57 uA a line at tt) and to each core's replica currents (``iq_p0``, ``iq_n0``, ``iq_p1``, ``iq_n1``).
    * - mintx_dline
-     - Five current-starved stages and a dummy, each tapped by an inverting buffer. The trim word switches three binary-weighted starving legs beside a fixed base, in both polarities.
+     - Five current-starved stages and a dummy, each tapped by an inverting buffer. The trim word switches three binary-weighted starving legs beside a fixed base, in both polarities. 80 fF of cap_cmim on stage 0's NMOS-side drain node makes a sharp rising and falling input start the line alike.
    * - mintx_core
-     - NAND A and C and NOR B and D, each with two tap inverters, and the output stage. Each output gate is coupled to its NAND or NOR through cap_cmim and held near threshold by a diode-connected replica finger of its device, fed from ``iq_p`` or ``iq_n`` through a long-channel isolation device. Drawn in Magic and simulated extracted.
+     - NAND A and C and NOR B and D, each with two tap inverters, and the output stage. Each output gate is coupled to its NAND or NOR through cap_cmim and held near threshold by a diode-connected replica finger of its device, fed from ``iq_p`` or ``iq_n`` through a long-channel isolation device. Drawn in Magic, simulated extracted, and placed twice.
    * - mintx_outbias
      - Holds ``out`` at half the supply through about 1 kohm, decoupled by cap_cmim.
 
-The 55 ohm rsil at the input of line N delays the pushing lobes by 3.7 ps, which centres the skew between the two paths at tt.
+Core 0 reads line N's taps in slot order and gives the positive pulse. Line P falls on a rising data edge, so its windows open in the same stage order with NOR and NAND exchanged, and core 1 reads its taps in reverse slot order. The negative pulse is then the positive one reversed in time, which for an odd pulse is its negative.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slot
+     - taps
+     - pol low: line N, core 0
+     - pol high: line P, core 1
+   * - 1
+     - 0 and 1
+     - NAND A, MPa, push (outer)
+     - NOR D, MNd, pull (outer)
+   * - 2
+     - 1 and 2
+     - NOR B, MNb, pull (inner)
+     - NAND C, MPc, push (inner)
+   * - 3
+     - 2 and 3
+     - NAND C, MPc, push (inner)
+     - NOR B, MNb, pull (inner)
+   * - 4
+     - 3 and 4
+     - NOR D, MNd, pull (outer)
+     - NAND A, MPa, push (outer)
+
+A NAND window is a stage whose output rises and a NOR window a stage whose output falls, on either line, so both pulses keep the same balance of push against pull. The return edge of either line opens no window, and the idle line's core rests with its gates at their idle levels. Core 1's last push lobe follows the wide pull lobe B, so line P's tap 4 carries 6 fF more than line N's and its tap 0 2 fF more, both of cap_cmim (the design failures, one line a polarity).
 
 Ports
 -----
@@ -51,19 +76,24 @@ Ports
      - 1.08 to 1.32 V
    * - data
      - in
-     - RZ-OOK data at 1 Gb/s, full swing, a one lasting half the bit
+     - RZ data at 1 Gb/s, full swing, high in the first half of every pulsed bit
+   * - pol
+     - in
+     - polarity, low for a positive pulse and high for a negative one, latched while data is high
    * - ibias
      - in
      - bias current, 20 uA into the pin
    * - trim_n2..trim_n0
      - in
-     - trim word of line N (lobes A and C); a larger code gives a shorter stage delay
+     - trim word of line N (the positive pulse); a larger code gives a shorter stage delay
    * - trim_p2..trim_p0
      - in
-     - trim word of line P (lobes B and D)
+     - trim word of line P (the negative pulse)
    * - out
      - out
      - antenna port, AC-coupled to 50 ohm, idle at half the supply
+
+pol must settle before data rises. A pol change 0.15 ns before the data edge at slow gave the same negative pulse within 2 ps as one made 1.5 ns before (a design run of the ``pulse_neg`` bench), and ``func_bpsk`` changes pol 0.15, 0.25 and 0.4 ns before its data edges. A pol change while data is high takes effect after data falls, and a pol change with no data edge moves ``out`` by less than 1% of the pulse (``pol_step``).
 
 Operating conditions
 --------------------
@@ -96,9 +126,9 @@ Operating conditions
      - bcs
      - 001
 
-The load is the bench's antenna port: a 150 fF pad, 100 pF of AC coupling and 50 ohm. The data source is 0 V to vdd behind 50 ohm with 50 ps edges, and the bias is 20 uA. The codes of each corner are set in ``spice/trim.spice``. Each lies nearest the centre of its corner's stage-delay window, found by sweeping the code and holding the pulse rows (the stage-delay window document).
+The load is the bench's antenna port: a 150 fF pad, 100 pF of AC coupling and 50 ohm. The data and pol sources are 0 V to vdd behind 50 ohm with 50 ps edges, and the bias is 20 uA. The codes of each corner are set in ``spice/trim.spice``. Each lies nearest the centre of its line's stage-delay window at that corner, found by sweeping the code and holding line N's pulse to the pulse rows and line P's to the negative pulse's rows and pol_match (the stage-delay window document, ``make window`` on commit d2730a5). Both lines take the same code at every corner.
 
-Every figure below comes from the CI run, ``.ci/run`` in a clean clone of commit 0aab57a on 2026-12-21, unless it names another run. The benches simulate the whole circuit with mintx_core extracted (Magic, capacitance only) and the other blocks as schematics with estimated wire loads.
+Every figure below comes from the sign-off run, ``make signoff`` on commit 8e017df on 2026-12-21, unless it names another run. The benches simulate the whole circuit with both instances of mintx_core extracted (Magic, capacitance only) and the other blocks as schematics with estimated wire loads.
 
 .. include:: characteristics.rst
 
@@ -107,26 +137,28 @@ Trim
 
 .. image:: trim_curve.png
 
-The stage delay falls with the code because each code bit switches in a binary-weighted starving leg of each polarity. It goes as the inverse of the starving current, so one step moves it by 4 to 21%, most at the low codes. The slow-to-fast spread at one code is 1.33 to 1.74, and each corner's code leaves one code spare at its end of the word. The table of stage delays above gives the curve's points (``make window`` on commit b3c52c6, schematic lines).
+The stage delay falls with the code because each code bit switches in a binary-weighted starving leg of each polarity. It goes as the inverse of the starving current, so one step moves it by 4 to 21%, most at the low codes. The slow-to-fast spread at one code is 1.33 to 1.74, and each corner's code leaves one code spare at its end of the word. The table of stage delays above gives the curve's points, the mean of the two lines (``make window`` on commit d2730a5, schematic lines). Each line's own window at each corner is in the stage-delay window document.
 
 Pulse and spectrum
 ------------------
 
 .. image:: pulse_corners.png
 
-The plot is of the CI run's pulse bench at each corner's code. The -10 dB band lies inside 3.1 to 10.6 GHz at every corner. The outer lobes are 0.56 of the inner ones at tt, which puts a null near 2.7 GHz and holds the band below 3.1 GHz more than 12 dB down.
+The plot is of the sign-off run's pulse bench at each corner's code. The -10 dB band lies inside 3.1 to 10.6 GHz at every corner. The outer lobes are 0.56 of the inner ones at tt, which puts a null near 2.7 GHz and holds the band below 3.1 GHz more than 12 dB down. The negative pulse (``pulse_neg``) is the same pulse reversed in time. It correlates with the negated positive pulse, each taken from its own data edge with no shift, by 0.983 to 0.987, and its band below 3.1 GHz is 12.7 dB down at slow, the least margin of any spectrum row.
+
+.. image:: pulse_neg_corners.png
 
 PRBS spectrum
 -------------
 
 .. image:: prbs_psd.png
 
-The plot is of the CI run's model bench at each corner. The real-number model (``model/mintx_model.sv``, run in Verilator with 1 ps steps) sums the four lobes of output current and passes them through the single pole of the out node. Each lobe is a power of a half cosine with its own delay, rise and fall half-widths, amplitude and exponent. The model bench takes them, at each corner, from mintx_core driven by the whole circuit's own tap waveforms, with the output devices' idle current taken off, and takes the pole from a fit of i = v/R + C dv/dt at out. It then runs the specification's 1024-bit PRBS and removes the mean pulse. A 1024-bit record is not a whole PRBS-10 period, so the highest 1 MHz bin, which the row binds, lies above the mean continuous PSD. Near 1.5 GHz the continuous PSD rises 9 to 14 dB over the indoor emission mask, and the mean pulse's lines at 1 to 3 GHz lie between -42 and -37 dBm. The specification binds neither, and both are recorded in the model figures.
+The plot is of the sign-off run's model bench at each corner. The real-number model (``model/mintx_model.sv``, run in Verilator with 1 ps steps) sums the four lobes of output current and passes them through the single pole of the out node. Each lobe is a power of a half cosine with its own delay, rise and fall half-widths, amplitude and exponent. The model bench takes them, at each corner, from mintx_core driven by the whole circuit's own tap waveforms, with the output devices' idle current taken off, and takes the pole from a fit of i = v/R + C dv/dt at out. It then runs the specification's 1024-bit PRBS and removes the mean pulse. A 1024-bit record is not a whole PRBS-10 period, so the highest 1 MHz bin, which the row binds, lies above the mean continuous PSD. Near 1.5 GHz the continuous PSD rises over the indoor emission mask (14.3 dB at fast), and the mean pulse's lines at 1 and 2 GHz reach -36.3 and -37.2 dBm at fast. The specification binds neither, and both are recorded in the model figures. The model fires the positive pulse only, and its BPSK and PPM records come with the modulator.
 
 Crossings
 ---------
 
-Each block's shortest bench also ran at five crossings of the supply, temperature and passive ranges, on commit 4062542 (``make crossings``). The table shows the better of two codes, the nearest corner's and the one whose stage delay lies nearest 69 ps. Three crossings hold every pulse row and two miss.
+Each block's shortest bench ran at five crossings of the supply, temperature and passive ranges on the earlier two-line design (commit 4062542, ``make crossings``). The table shows the better of two codes, the nearest corner's and the one whose stage delay lies nearest 69 ps. Three crossings held every pulse row and two missed. ``make crossings`` now runs line P's negative pulse beside line N's positive one, and has not yet been rerun on the present design, so these figures are the earlier design's.
 
 .. list-table::
    :header-rows: 1
@@ -168,16 +200,16 @@ Each block's shortest bench also ran at five crossings of the supply, temperatur
      - 15.4
      - met
 
-At slow and hot the pulling lobes fall behind, so the pulse is small and push-heavy, and the core alone gives 195 mV. A line's even and odd windows differ there by 6.4 ps, against 3.3 ps at tt and -0.9 ps at fast and cold (dline bench). At fast and cold the band below 3.1 GHz stays 10.2 dB down at code 001, and code 010 (57.7 ps) gives 9.7 dB with the upper edge at 11.5 GHz (``signoff sim`` of the pulse bench at that crossing, commit 7fdedfa).
+At slow and hot the pulling lobes fell behind, so the pulse was small and push-heavy. A line's even and odd windows differed there by 6.4 ps, against 3.3 ps at tt and -0.9 ps at fast and cold (dline bench). The present lines and cores are the same cells, so the same drift is expected in both polarities.
 
 Area
 ----
 
-The drawn core measures 64.7 by 66.3 um (4291 um², the sign-off area figure). It is DRC clean and matches its schematic. The other blocks are not drawn. Counting each MOS device twice over (channel and junctions) for spacing and wiring, and each cap_cmim at 1.2 times its plate, their netlists give about 8.9 thousand um² a line, 2.7 thousand um² for mintx_bias, 4.1 thousand um² for mintx_outbias and 0.1 thousand um² for mintx_edge. The whole generator is then about 0.029 mm², three fifths of it in the two lines.
+The drawn core measures 64.7 by 66.3 um (4291 um², the sign-off area figure), and the generator places it twice. It is DRC clean and matches its schematic. The other blocks are not drawn. Counting each MOS device twice over (channel and junctions) for spacing and wiring, and each cap_cmim at 1.2 times its plate, their netlists gave about 8.9 thousand um² a line (now with 0.1 thousand more for the balancing cap), 2.7 thousand um² for mintx_bias, 4.1 thousand um² for mintx_outbias and 0.1 thousand um² for mintx_edge on the earlier design. The pol latch, pass gate and NAND add about 0.1 thousand um² to mintx_edge (the same count), so the whole generator is about 0.034 mm², half of it in the two lines.
 
 .. image:: mintx_core_layout.png
 
 Open items
 ----------
 
-The skew row is out of reach in this design. Over 30 samples the skew at each sample's best code is -0.55 ps ± 7.3 ps at 3σ, against 5 ps. The line switches and the core's tap inverters and stacks set it, and halving the switch share needs four times the lines' switch area and current (design failures, line mismatch). Two crossings outside the specification's corners miss the pulse rows (slow and hot, and fast and cold). The pushing lobes take a line's even windows and the pulling lobes its odd ones, and the difference between the two drifts by about 7 ps from the cold crossing to the hot one, which the steep lobes turn into a push-heavy pulse when hot and a pull-heavy one when cold (design failures, push against pull). The BPSK polarity input and the pulse-position mode are later work.
+The skew row is open. With one line a polarity the line switches no longer take part, and each polarity alone spreads by 1.74 ps (positive) and 1.78 ps (negative) over 30 samples. The positive pulse keeps a mean of 3.9 ps, the difference of its NOR and NAND paths, and the row, which takes the worse polarity of each sample, spans -8.9 to 14.0 ps at 3σ against 5 ps. Most of the mismatch is in the core's first tap inverters (design failures, skew of each polarity on its own line). Two crossings outside the specification's corners missed the pulse rows on the earlier design and have not been rerun on this one. The pulse-position mode, the modulator mintx_mod with its logic rows, and the model's BPSK and PPM records are not built yet.

@@ -138,3 +138,9 @@ pol latch too slow at slow
 
 Negative pulse's leading lobe ahead of its window at fast
    func's judge opens a bit's pulse window 0.15 ns before the expected centre, the data edge plus the positive reference's latency, and allows 15% of the reference's peak-to-peak outside it. The negative pulse leads with lobe D, the larger outer lobe, so its energy centre lies 13 ps ahead of the positive pulse's at every corner although the two waveforms match (pol_match 0.98). At fast three negative bits that followed a negative bit read 15.1 to 15.4% at 0.266 ns into the bit (func_bpsk, 3 bit errors), because core 1's gd had not quite returned to idle 1 ns after the previous pulse. 2 fF of cap_cmim on line P's tap 0 delays D's opener and narrows it, which brought func_bpsk at fast to 0 errors with 14.2% and cost the negative pulse's low band at slow 0.5 dB (12.7 dB). A NAND of 12 um devices for e_p, which delays the whole negative pulse instead, also gave 0 errors (14.3%) but took the worst correlation from 0.977 to 0.936.
+
+Skew of each polarity on its own line
+   With one line a polarity the line switches fall out of the skew, as planned, and 30 samples at tt gave a sigma of 1.74 ps for the positive pulse and 1.78 ps for the negative (``make signoff`` on commit 8e017df). The positive pulse keeps a mean of 3.93 ps, the difference of the NOR and NAND paths from tap to tip, which the 55 ohm deskew resistor took out between two lines and which only the core can take out now. The negative pulse has a mean of -1.83 ps. The row takes the worse polarity of each sample, so its samples fall in two groups, and their 3σ spans -8.9 to 14.0 ps against 5 ps. The mismatch was then given to one group of devices at a time, at code 010 with the extracted core, over 8 to 16 seeds (scratch decks of the skew bench's transient). For the positive and negative pulse the skew sigma came to 1.00 and 1.46 ps from the core's first tap inverters, 0.49 and 0.81 ps from its second tap inverters, 0.31 and 0.27 ps from its NAND and NOR stacks, 0.39 and 0.37 ps from the lines' tap buffers, 0.45 and 0.33 ps from the line switches, 0.24 and 0.23 ps from mintx_edge and mintx_bias, and under 0.15 ps from the output devices, the starving devices and everything else. The core's share is therefore placed, and most of it is the first tap inverters (1/0.13 um and 2/0.13 um), which the plan's skew budget already resizes to four times their area. That resizing, and a core redrawn with it and with the NOR and NAND paths matched, is the next skew design.
+
+Planted fault left the negative pulse with no figures
+   With core 1 wired in forward order (the planted fault ``core1_forward``), core 1 fires on line P's return edge, 0.85 to 1.1 ns after the data edge. The pulse post sought lobes only in the 1 ns after the edge, found two, and exited with an error, so ``pol_match`` had no value and the sign-off's fault check, which needs a row to go from pass to fail, did not count the fault as caught (``make signoff`` on commit 8e017df). Lobes are now sought to the end of the spectrum window, 1.5 ns after the edge. On the faulty waveform the post then gives pol_match 0.008 and lobe signs of the wrong order.

@@ -127,10 +127,14 @@ def skew_section(run):
     for folder in folders:
         figures = printed(folder)
         rows.append([folder.name.rsplit("_", 1)[1], f"{figures['skew_ps']:.3f}", f"{figures['skew_untrimmed_ps']:.3f}",
+                     f"{figures['skew_pos_ps']:.3f}", f"{figures['skew_neg_ps']:.3f}",
                      f"{int(figures['code_n']):03b}", f"{int(figures['code_p']):03b}",
                      f"{figures['tau_n_ps']:.2f}", f"{figures['tau_p_ps']:.2f}"])
-    return list_table("Skew samples", ["seed", "skew (ps)", "untrimmed (ps)", "code N", "code P", "tau N (ps)", "tau P (ps)"],
-                      rows, "Printed by the skew bench, one mismatch seed a sample at tt.")
+    header = ["seed", "skew (ps)", "untrimmed (ps)", "positive (ps)", "negative (ps)", "code N", "code P",
+              "tau N (ps)", "tau P (ps)"]
+    return list_table("Skew samples", header, rows,
+                      "Printed by the skew bench, one mismatch seed a sample at tt. The skew and untrimmed columns "
+                      "are the worse polarity's, and each polarity is at its own line's best code.")
 
 
 def trim_section(window):
