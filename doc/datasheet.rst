@@ -158,49 +158,90 @@ The plot is of the sign-off run's model bench at each corner. The real-number mo
 Crossings
 ---------
 
-Each block's shortest bench ran at five crossings of the supply, temperature and passive ranges on the earlier two-line design (commit 4062542, ``make crossings``). The table shows the better of two codes, the nearest corner's and the one whose stage delay lies nearest 69 ps. Three crossings held every pulse row and two missed. ``make crossings`` now runs line P's negative pulse beside line N's positive one, and has not yet been rerun on the present design, so these figures are the earlier design's.
+Each block's shortest bench also ran at five crossings of the supply, temperature and passive ranges, on commit 8e017df (``make crossings``). Each line's pulse (the positive one for line N, the negative one for line P) ran at the nearest corner's code and at the code whose stage delay on that line lies nearest 69 ps. The table shows each line's better code. Three crossings hold every pulse row in both polarities and two miss, as on the earlier two-line design.
 
 .. list-table::
    :header-rows: 1
 
    * - crossing
+     - line
      - code
-     - stage delay (ps)
      - amplitude (mV)
      - low band (dB)
+     - pol_match
      - pulse rows
    * - ss, 1.08 V, 85 C, wcs
+     - N
      - 110
-     - 71.6
-     - 206
-     - 6.0
+     - 194
+     - 4.8
+     -
+     - missed
+   * - ss, 1.08 V, 85 C, wcs
+     - P
+     - 110
+     - 179
+     - 1.5
+     - 0.611
      - missed
    * - ff, 1.32 V, -40 C, bcs
+     - N
      - 001
-     - 69.4
-     - 553
-     - 10.2
+     - 538
+     - 9.6
+     -
+     - missed
+   * - ff, 1.32 V, -40 C, bcs
+     - P
+     - 001
+     - 539
+     - 10.8
+     - 0.876
      - missed
    * - ff, 1.08 V, 85 C, bcs
+     - N
      - 010
-     - 70.5
-     - 316
-     - 14.6
+     - 304
+     - 15.3
+     -
+     - met
+   * - ff, 1.08 V, 85 C, bcs
+     - P
+     - 010
+     - 300
+     - 14.8
+     - 0.974
      - met
    * - ss, 1.08 V, -40 C, bcs
+     - N
      - 110
-     - 69.4
-     - 240
-     - 13.0
+     - 226
+     - 13.5
+     -
+     - met
+   * - ss, 1.08 V, -40 C, bcs
+     - P
+     - 110
+     - 219
+     - 12.1
+     - 0.985
      - met
    * - ff, 1.32 V, 85 C, wcs
+     - N
      - 001
-     - 72.6
-     - 486
-     - 15.4
+     - 474
+     - 14.3
+     -
+     - met
+   * - ff, 1.32 V, 85 C, wcs
+     - P
+     - 001
+     - 471
+     - 14.8
+     - 0.968
      - met
 
-At slow and hot the pulling lobes fell behind, so the pulse was small and push-heavy. A line's even and odd windows differed there by 6.4 ps, against 3.3 ps at tt and -0.9 ps at fast and cold (dline bench). The present lines and cores are the same cells, so the same drift is expected in both polarities.
+At slow and hot the pulling lobes fall behind, so both pulses are small and push-heavy, and the core alone gives 195 mV. At fast and cold the pulling lobes are the wide ones and the band below 3.1 GHz stays 9.6 and 10.8 dB down. A line's even and odd windows drift apart by about 7 ps from the cold crossing to the hot one (design failures, push against pull), and with one line a polarity the negative pulse follows the same drift, more steeply at slow and hot.
 
 Area
 ----
@@ -212,4 +253,4 @@ The drawn core measures 64.7 by 66.3 um (4291 um², the sign-off area figure), a
 Open items
 ----------
 
-The skew row is open. With one line a polarity the line switches no longer take part, and each polarity alone spreads by 1.74 ps (positive) and 1.78 ps (negative) over 30 samples. The positive pulse keeps a mean of 3.9 ps, the difference of its NOR and NAND paths, and the row, which takes the worse polarity of each sample, spans -8.9 to 14.0 ps at 3σ against 5 ps. Most of the mismatch is in the core's first tap inverters (design failures, skew of each polarity on its own line). Two crossings outside the specification's corners missed the pulse rows on the earlier design and have not been rerun on this one. The pulse-position mode, the modulator mintx_mod with its logic rows, and the model's BPSK and PPM records are not built yet.
+The skew row is open. With one line a polarity the line switches no longer take part, and each polarity alone spreads by 1.74 ps (positive) and 1.78 ps (negative) over 30 samples. The positive pulse keeps a mean of 3.9 ps, the difference of its NOR and NAND paths, and the row, which takes the worse polarity of each sample, spans -8.9 to 14.0 ps at 3σ against 5 ps. Most of the mismatch is in the core's first tap inverters (design failures, skew of each polarity on its own line). Two crossings outside the specification's corners, slow and hot and fast and cold, miss the pulse rows in both polarities (the crossings above). The pulse-position mode, the modulator mintx_mod with its logic rows, and the model's BPSK and PPM records are not built yet.

@@ -144,3 +144,6 @@ Skew of each polarity on its own line
 
 Planted fault left the negative pulse with no figures
    With core 1 wired in forward order (the planted fault ``core1_forward``), core 1 fires on line P's return edge, 0.85 to 1.1 ns after the data edge. The pulse post sought lobes only in the 1 ns after the edge, found two, and exited with an error, so ``pol_match`` had no value and the sign-off's fault check, which needs a row to go from pass to fail, did not count the fault as caught (``make signoff`` on commit 8e017df). Lobes are now sought to the end of the spectrum window, 1.5 ns after the edge. On the faulty waveform the post then gives pol_match 0.008 and lobe signs of the wrong order.
+
+Crossings in both polarities
+   ``make crossings`` on commit 8e017df ran each line's own pulse at five crossings. Three hold every row in both polarities. At slow and hot the positive pulse gives 194 mV with the band below 3.1 GHz 4.8 dB down (206 mV and 6.0 dB on the two-line design) and the negative one 179 mV with 1.5 dB and pol_match 0.61, and at fast and cold the band is 9.6 and 10.8 dB down. Both come from the drift of a line's even against its odd windows (push against pull, above), which the negative pulse follows as well, and both crossings stay listed as out of reach.

@@ -85,7 +85,7 @@ At tt the positive pulse peaks at 6.30 GHz, its lobes are +95, -191, +192 and -1
 
 The skew row is open. Each polarity now depends on one line, so the line switches fall out of it: the positive pulse alone gives 3.93 ± 1.74 ps and the negative -1.83 ± 1.78 ps (mean and sigma over 30 samples). The row takes the worse polarity of each sample, and the positive pulse's systematic 3.9 ps, the difference of the NOR and NAND paths that a deskew resistor took out between the two lines of the earlier design, spreads its samples over -8.9 to 14.0 ps at 3σ. Mismatch on one group of devices at a time puts most of the rest in the core's first tap inverters (1.0 and 1.5 ps), so resizing the tap chains and matching the two paths inside the core is the next skew design (`doc/failures.rst`, skew of each polarity on its own line).
 
-The drawn core is 64.7 by 66.3 um (4291 um2), with DRC clean and LVS matched, and it gives 404, 249 and 479 mV at tt, slow and fast on its own bench. The planted faults `nor_b_taps` (core 0's NOR B on the wrong taps), `bias_mirror_m3` (the bias mirror's reference entered with m=3, which lifts the model's PSD over its limit at fast) and `md_finger_missing` (MD one finger short in the layout) failed `function_typical`, `model_psd` and LVS in the sign-off run, as they must. The fourth, `core1_forward` (core 1 wired to line P's taps in forward order), fires core 1 on the return edge, and there the pulse post found too few lobes and gave `pol_match` no value, which the sign-off does not count as caught. The post now seeks the lobes over the whole spectrum window and gives pol_match 0.008 on that waveform (`doc/failures.rst`), and CI checks the fault on every landing. Every open row stands in `signoff/pending` with its reason. The two crossings that missed on the earlier design (`doc/crossings.rst`, `make crossings` on commit 4062542) have not been rerun on this one.
+The drawn core is 64.7 by 66.3 um (4291 um2), with DRC clean and LVS matched, and it gives 404, 249 and 479 mV at tt, slow and fast on its own bench. The planted faults `nor_b_taps` (core 0's NOR B on the wrong taps), `bias_mirror_m3` (the bias mirror's reference entered with m=3, which lifts the model's PSD over its limit at fast) and `md_finger_missing` (MD one finger short in the layout) failed `function_typical`, `model_psd` and LVS in the sign-off run, as they must. The fourth, `core1_forward` (core 1 wired to line P's taps in forward order), fires core 1 on the return edge, and there the pulse post found too few lobes and gave `pol_match` no value, which the sign-off does not count as caught. The post now seeks the lobes over the whole spectrum window and gives pol_match 0.008 on that waveform (`doc/failures.rst`), and CI checks the fault on every landing. Every open row stands in `signoff/pending` with its reason. So do the two crossings that miss (`doc/crossings.rst`, `make crossings` on commit 8e017df): at slow and hot the positive pulse gives 194 mV with the band below 3.1 GHz 4.8 dB down and the negative one 179 mV with 1.5 dB, and at fast and cold the band is 9.6 and 10.8 dB down. Push against pull follows the difference between a line's even and odd windows, which drifts by about 7 ps over temperature, and both crossings stand as out of reach (`doc/failures.rst`).
 
 ![pulse and spectrum at the three corners](doc/pulse_corners.png)
 
