@@ -78,7 +78,7 @@ The project adds rows of its own at the specification's limits, all met in the s
 | neg_ringing | negative pulse, 0.7 ns after the centre (% of peak) | at most 10 | 0.41 | 0.83 | 0.22 |
 | pol_match | negative pulse against the negated positive one, no shift | at least 0.95 | 0.987 | 0.985 | 0.983 |
 | pol_step | out's largest step after a pol edge with data idle or held high (% of the pulse) | at most 2 | 0.57 | 0.71 | 0.80 |
-| ones_amplitude, ones_low_band_rejection | a one after 24 ones, out and vmid settled (mV, dB) | 200, 12 | 381, 14.3 | 234, 13.9 | 460, 14.7 |
+| ones_amplitude, ones_low_band_rejection | a one after 24 ones, out and vmid settled (mV, dB; CI run below, with the run-of-ones current taken from the sign-off run's core bench) | 200, 12 | 381, 14.2 | 234, 13.9 | 456, 15.0 |
 | net_charge | net over total charge of a pulse, core bench (%) | within 5 | 0.7 | -3.2 | -3.9 |
 
 At tt the positive pulse peaks at 6.30 GHz, its lobes are +95, -191, +192 and -121 mV with half-widths of 49 to 60 ps, and the negative pulse's are -121, +198, -179 and +97 mV, the same pulse reversed in time. The energy of 4.09 pJ a pulse is 0.76 pJ of standing current and 3.33 pJ of switching, against 5.50 pJ for the earlier design that ran both lines on every pulse. A BPSK stream of both polarities takes 4.18 pJ a pulse (`energy_bpsk`, a stretch row that records it). The model's PSD peaks 5.1 dB under the limit at fast, and its lines at 1 and 2 GHz (the mean pulse's, recorded and not bound) reach -36.3 dBm there.
@@ -106,7 +106,7 @@ make pulse    # simulates the whole generator at typical and writes doc/pulse_tt
 make check    # the tests and the sign-off, which .ci/run calls
 ```
 
-`make check` runs the tests of the measurement code and the model, netlists the schematics, draws the core (`make layout`), builds the model (`make model`) and runs `signoff run` on each configuration in `signoff/`. `signoff` is the project's sign-off tool and is needed to build and check the design. The last line it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
+`make check` runs the tests of the measurement code and the model, netlists the schematics, draws the core (`make layout`), builds the model (`make model`) and runs `signoff run` on each configuration in `signoff/`. `signoff` is the project's sign-off tool and is needed to build and check the design. The last line it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints. On 8 cores `.ci/run` took 48 minutes in a clean clone of commit b7cc5c0 (17:30:43 to 18:18:49, exit 0, "171 passed", SIGNOFF OPEN mintx with only skew failing among the binding rows, faults 3 of 3, SIGNOFF PASS mintx_core), with `make crossings` sharing the machine for its first 24 minutes. That is over the 30-minute aim. The jitter bench, a DC sweep and a noise run for each of 28 stages at every corner, takes the longest, and every other figure of that run equals the sign-off run's.
 
 Longer runs are make targets whose results are committed.
 
