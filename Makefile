@@ -13,6 +13,9 @@ all: netlist
 # the real-number model, built by Verilator
 include model/model.mk
 
+# the modulator through the kit's stock OpenROAD flow
+include flow/flow.mk
+
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt

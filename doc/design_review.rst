@@ -136,7 +136,7 @@ The plan was reviewed before any circuit existed, by reading and by arithmetic o
 Polarity and modulator change
 -----------------------------
 
-The later work (a BPSK polarity input and a pulse-position mode with a synthesised modulator) was reviewed by reading and by arithmetic on ideal waveforms and the kit's Liberty figures, and by trials on copies of the drawn design's schematic netlists. A first answer, a second gate set in one core (R14, R15, R19), was built and drawn and missed its rows (see the design failures, two-set polarity core). Its replacement makes the polarity by line: pol picks the line that a rising data edge enters, line N drives the drawn core as before, and line P drives a second instance of the same drawn core whose gates read line P's taps in reverse slot order. R20 to R25 are the cases of that change. The modulator is not built yet, so R16 and R18 stand in ``signoff/pending`` with it.
+The later work (a BPSK polarity input and a pulse-position mode with a synthesised modulator) was reviewed by reading and by arithmetic on ideal waveforms and the kit's Liberty figures, and by trials on copies of the drawn design's schematic netlists. A first answer, a second gate set in one core (R14, R15, R19), was built and drawn and missed its rows (see the design failures, two-set polarity core). Its replacement makes the polarity by line: pol picks the line that a rising data edge enters, line N drives the drawn core as before, and line P drives a second instance of the same drawn core whose gates read line P's taps in reverse slot order. R20 to R25 are the cases of that change. The modulator's cases (R16, R18, R21) are covered by its own benches: ``logic`` (mintx_mod driving the real-number model), ``reset`` (Icarus) and ``flow`` (the stock OpenROAD flow). Its run on transistors (mintx_tx) is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -161,17 +161,17 @@ The later work (a BPSK polarity input and a pulse-position mode with a synthesis
      - With the negative pulse on a falling data edge, a first BPSK zero after reset found data already low, and a BPSK one that did not return left data high for the next OOK one.
      - medium
      - Every pulse is an RZ one on a rising data edge, and pol only has to settle before data rises, so BPSK needs no idle bit on entry.
-     - ``func_bpsk`` from bench sources at every corner. The modulator's own sequences wait for the modulator (``signoff/pending``).
+     - ``func_bpsk`` from bench sources at every corner, and the ``logic`` bench, which starts each mode from reset, sends runs of equal and alternating BPSK bits and crosses every mode change, with ones and zeros on both sides of it, and checks that pol moves only while data is low in the second half of a slot.
    * - R17 bpsk-psd
      - A BPSK record carries 6 dB more continuous PSD than OOK at the same pulse, so the fast corner's pulse must come down to about 400 mV.
      - medium
      - The fast pulse held at or under about 400 mV with at least 220 mV at slow.
-     - Not yet: the model's BPSK and PPM records come with the modulator (``signoff/pending``).
+     - Not yet: the model's BPSK and PPM records are not built (``signoff/pending``).
    * - R18 half-cycle
      - A return made by a falling-edge flip-flop from a rising-edge register has about 0.02 ns of slack at the slow Liberty corner under the 5% derate.
      - medium
      - Each return is a transparent-low latch fed directly from a rising-edge register.
-     - Not yet: the modulator and its flow are not built (``signoff/pending``).
+     - ``flow`` bench: setup and hold slack at the slow and fast Liberty corners with the 5% derate (logic_setup_slow and the other slack rows).
    * - R19 window-kind
      - Windows of one kind held push against pull but moved the lobe spacing by 21 to 32 ps over the corners.
      - high
@@ -186,7 +186,7 @@ The later work (a BPSK polarity input and a pulse-position mode with a synthesis
      - pol launched by a transparent-low latch at the falling clock edge and constrained 0.1 ns before the next rising edge leaves negative slack behind one port buffer.
      - high
      - data is the XOR of a toggling register and a latch that follows it, and pol's output delay comes from mintx_edge's latch setup less data's own delay.
-     - Not yet: the modulator and its flow are not built (``signoff/pending``).
+     - ``pol_setup`` bench at every corner for the latch setup, and the ``flow`` bench's slack rows, which time pol against data at the same Liberty corner.
    * - R22 lf-window
      - The stage-delay window came from the first cut's low-band margin, and a schematic trial of core 0 left only 0.6 dB at tt.
      - medium
