@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CELLS := mintx_edge mintx_bias mintx_dline mintx_core mintx_outbias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout layout-png pulse plots blocks window ones crossings test check signoff clean
+.PHONY: all netlist layout layout-png pulse plots blocks window ones crossings pol-setup test check signoff clean
 
 all: netlist
 
@@ -63,6 +63,8 @@ plots: layout-png $(VENV)/ready
 		--title "model PSD, 1024-bit PRBS at 1 Gb/s, mean pulse removed (make signoff)"
 	python3 -m mintx.plot trim build/window doc/trim_curve.png \
 		--title "stage delay against trim code, schematic lines (make window)"
+	python3 -m mintx.plot modes $(RUNS)/logic/tt doc/modulator_modes.png \
+		--title "mintx_mod driving the model at tt: five OOK, BPSK and PPM symbols each (logic bench, make signoff)"
 
 # block benches that no specification row reads: stage delays and trim reach, lobe shapes
 blocks: netlist $(VENV)/ready
@@ -85,6 +87,10 @@ ones: netlist $(VENV)/ready
 # dline, core and pulse at the crossings of the supply, temperature and passive ranges
 crossings: netlist $(VENV)/ready
 	python3 -m benches.crossings build/crossings doc/crossings.rst --label "commit $$(git rev-parse --short HEAD)"
+
+# the lead that pol needs over data at each corner, whose worst flow/constraint.sdc takes
+pol-setup: netlist layout $(VENV)/ready
+	signoff sim signoff/mintx.toml pol_setup --corner tt,slow,fast -j 3 --out build/pol_setup
 
 test: $(VENV)/ready
 	python3 -m pytest -q tests

@@ -1,9 +1,9 @@
-.. written by python3 -m mintx.characteristics from make signoff on commit 8e017df, 2026-12-21, with the energy_bpsk figure from signoff sim of that bench at tt on the same commit; do not edit
+.. written by python3 -m mintx.characteristics from make signoff on commit 9e5e306, 2026-12-21; do not edit
 
 Electrical characteristics
 --------------------------
 
-Written by ``python3 -m mintx.characteristics`` from make signoff on commit 8e017df, 2026-12-21, with the energy_bpsk figure from signoff sim of that bench at tt on the same commit. Min and max are over tt, slow and fast,
+Written by ``python3 -m mintx.characteristics`` from make signoff on commit 9e5e306, 2026-12-21. Min and max are over tt, slow and fast,
 each at its own trim code, except where a row names one corner or its samples.
 
 .. list-table::
@@ -157,9 +157,9 @@ each at its own trim code, except where a row names one corner or its samples.
    * - model_agreement
      - model's spectral peak frequency against the transistors' at the same corner, magnitude
      - at most 5
-     - 0.168
-     - 0.381
-     - 1.853
+     - 0.176
+     - 0.373
+     - 1.841
      - %
      - model, parameters from the extracted core
      - met
@@ -184,72 +184,72 @@ each at its own trim code, except where a row names one corner or its samples.
    * - logic_bench
      - symbols that the modulator's self-checking bench decodes wrongly, every mode
      - at most 0
+     - 0
+     - 0
+     - 0
      - 
-     - 
-     - 
-     - 
-     - none
-     - not built, pending
+     - mintx_mod RTL around the model, Verilator
+     - met
    * - logic_reset
      - modulator outputs unknown under and after reset, RTL and synthesised netlist
      - at most 0
+     - 0
+     - 0
+     - 0
      - 
-     - 
-     - 
-     - 
-     - none
-     - not built, pending
+     - RTL and synthesised netlist, Icarus
+     - met
    * - logic_setup_slow
      - worst setup slack of the routed modulator at the slow Liberty corner
      - at least 0
-     - 
-     - 
-     - 
+     - 0.0331
+     - 0.0331
+     - 0.0331
      - ns
-     - none
-     - not built, pending
+     - routed mintx_mod, OpenSTA
+     - met
    * - logic_hold_slow
      - worst hold slack of the routed modulator at the slow Liberty corner
      - at least 0
-     - 
-     - 
-     - 
+     - 0.0674
+     - 0.0674
+     - 0.0674
      - ns
-     - none
-     - not built, pending
+     - routed mintx_mod, OpenSTA
+     - met
    * - logic_setup_fast
      - worst setup slack of the routed modulator at the fast Liberty corner
      - at least 0
-     - 
-     - 
-     - 
+     - 0.3404
+     - 0.3404
+     - 0.3404
      - ns
-     - none
-     - not built, pending
+     - routed mintx_mod, OpenSTA
+     - met
    * - logic_hold_fast
      - worst hold slack of the routed modulator at the fast Liberty corner
      - at least 0
-     - 
-     - 
-     - 
+     - 0.1407
+     - 0.1407
+     - 0.1407
      - ns
-     - none
-     - not built, pending
+     - routed mintx_mod, OpenSTA
+     - met
    * - logic_routing
      - violations left after detailed routing of the modulator
      - at most 0
+     - 0
+     - 0
+     - 0
      - 
-     - 
-     - 
-     - 
-     - none
-     - not built, pending
+     - routed mintx_mod, OpenSTA
+     - met
    * - ones_bandwidth
      - -10 dB band of a one after a long run of ones
      - at least 500
      - 5604
      - 5831
-     - 5968
+     - 5969
      - MHz
      - whole circuit, core extracted
      - met
@@ -267,7 +267,7 @@ each at its own trim code, except where a row names one corner or its samples.
      - at most 10.6
      - 9.134
      - 9.451
-     - 9.48
+     - 9.481
      - GHz
      - whole circuit, core extracted
      - met
@@ -275,8 +275,8 @@ each at its own trim code, except where a row names one corner or its samples.
      - peak over the level below 3.1 GHz, one after a long run of ones
      - at least 12
      - 13.87
-     - 14.25
-     - 15.01
+     - 14.24
+     - 15.02
      - dB
      - whole circuit, core extracted
      - met
@@ -284,7 +284,7 @@ each at its own trim code, except where a row names one corner or its samples.
      - peak-to-peak on 50 ohm of a one after a long run of ones
      - at least 200
      - 234
-     - 381.3
+     - 381.2
      - 456
      - mV
      - whole circuit, core extracted
@@ -292,8 +292,8 @@ each at its own trim code, except where a row names one corner or its samples.
    * - ones_ringing
      - ringing of a one after a long run of ones
      - at most 10
-     - 0.1809
-     - 0.2903
+     - 0.1808
+     - 0.2902
      - 0.5866
      - %
      - whole circuit, core extracted
@@ -379,6 +379,15 @@ each at its own trim code, except where a row names one corner or its samples.
      - pJ
      - whole circuit, core extracted
      - met (stretch)
+   * - model_agreement_neg
+     - model's spectral peak frequency against the transistors' for the negative pulse, magnitude
+     - at most 5
+     - 0.102
+     - 0.285
+     - 1.491
+     - %
+     - model, parameters from the extracted core
+     - met
    * - net_charge
      - net over total charge of one pulse on the 50 ohm load, core bench
      - -5 to 5
@@ -402,7 +411,7 @@ each at its own trim code, except where a row names one corner or its samples.
 Model figures
 -------------
 
-Printed by the model bench. The mask margin is against the indoor UWB emission mask, and the lines at multiples of 1 GHz are the mean pulse's, recorded and not bound.
+Printed by the model bench. The mask margin is against the indoor UWB emission mask, and the lines at multiples of 1 GHz are the mean pulse's, recorded and not bound. Lobes a to d are in time order, lobe_ for the positive pulse and lobe_neg_ for the negative one.
 
 .. list-table::
    :header-rows: 1
@@ -436,13 +445,13 @@ Printed by the model bench. The mask margin is against the indoor UWB emission m
      - 6.082
      - 6.147
    * - fpk_transistor_ghz
-     - 6.300
-     - 6.197
-     - 6.137
+     - 6.299
+     - 6.196
+     - 6.136
    * - fpk_error_pct
-     - 0.381
-     - 1.853
-     - 0.168
+     - 0.373
+     - 1.841
+     - 0.176
    * - vpp_model_mv
      - 402.800
      - 240.700
@@ -543,6 +552,106 @@ Printed by the model bench. The mask margin is against the indoor UWB emission m
      - 3.803
      - 4.366
      - 3.298
+   * - fpk_model_neg_ghz
+     - 6.363
+     - 6.223
+     - 6.197
+   * - fpk_transistor_neg_ghz
+     - 6.381
+     - 6.317
+     - 6.204
+   * - fpk_error_neg_pct
+     - 0.285
+     - 1.491
+     - 0.102
+   * - vpp_model_neg_mv
+     - 400.800
+     - 238.100
+     - 485.100
+   * - vpp_transistor_neg_mv
+     - 377.600
+     - 226.700
+     - 456.500
+   * - lobe_neg_a_delay_ps
+     - 353.990
+     - 469.940
+     - 303.260
+   * - lobe_neg_a_rise_ps
+     - 61.250
+     - 65.800
+     - 75.510
+   * - lobe_neg_a_fall_ps
+     - 147.120
+     - 134.510
+     - 138.700
+   * - lobe_neg_a_amp_ma
+     - -3.064
+     - -1.475
+     - -3.863
+   * - lobe_neg_a_shape
+     - 2.835
+     - 2.573
+     - 2.473
+   * - lobe_neg_b_delay_ps
+     - 423.570
+     - 546.070
+     - 368.770
+   * - lobe_neg_b_rise_ps
+     - 88.140
+     - 76.100
+     - 97.410
+   * - lobe_neg_b_fall_ps
+     - 131.650
+     - 128.410
+     - 112.400
+   * - lobe_neg_b_amp_ma
+     - 7.457
+     - 4.258
+     - 9.230
+   * - lobe_neg_b_shape
+     - 3.874
+     - 2.339
+     - 4.456
+   * - lobe_neg_c_delay_ps
+     - 493.050
+     - 609.280
+     - 443.390
+   * - lobe_neg_c_rise_ps
+     - 128.330
+     - 121.230
+     - 126.070
+   * - lobe_neg_c_fall_ps
+     - 83.780
+     - 99.780
+     - 101.900
+   * - lobe_neg_c_amp_ma
+     - -6.684
+     - -4.611
+     - -7.152
+   * - lobe_neg_c_shape
+     - 3.955
+     - 4.677
+     - 3.345
+   * - lobe_neg_d_delay_ps
+     - 562.880
+     - 683.340
+     - 503.780
+   * - lobe_neg_d_rise_ps
+     - 134.520
+     - 137.140
+     - 126.190
+   * - lobe_neg_d_fall_ps
+     - 74.380
+     - 73.630
+     - 75.990
+   * - lobe_neg_d_amp_ma
+     - 2.351
+     - 1.505
+     - 4.101
+   * - lobe_neg_d_shape
+     - 3.511
+     - 4.037
+     - 3.144
    * - line_1ghz_dbm
      - -37.700
      - -41.370
@@ -591,6 +700,133 @@ Printed by the model bench. The mask margin is against the indoor UWB emission m
      - -52.750
      - -57.330
      - -54.190
+
+
+Modulator figures
+-----------------
+
+Printed by the flow bench (the routed mintx_mod, OpenSTA at each Liberty corner alone), the logic bench (mintx_mod around the model) and the reset bench (Icarus). None of them depends on the analog corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - value
+   * - flow
+     - setup_slack_slow_ns
+     - 0.0331
+   * - flow
+     - hold_slack_slow_ns
+     - 0.0674
+   * - flow
+     - setup_slack_fast_ns
+     - 0.3404
+   * - flow
+     - hold_slack_fast_ns
+     - 0.1407
+   * - flow
+     - drc_violations
+     - 0
+   * - flow
+     - cell_count
+     - 29
+   * - flow
+     - area_um2
+     - 535.2
+   * - flow
+     - pol_arrival_slow_ns
+     - 1.143
+   * - flow
+     - data_rise_min_slow_ns
+     - 0.7466
+   * - flow
+     - data_rise_max_slow_ns
+     - 0.8924
+   * - flow
+     - data_fall_max_slow_ns
+     - 0.8145
+   * - flow
+     - pol_arrival_fast_ns
+     - 0.772
+   * - flow
+     - data_rise_min_fast_ns
+     - 0.3125
+   * - flow
+     - data_rise_max_fast_ns
+     - 0.3733
+   * - flow
+     - data_fall_max_fast_ns
+     - 0.3444
+   * - flow
+     - flow_setup_ws_ns
+     - 0.0331
+   * - flow
+     - flow_hold_ws_ns
+     - 0.06743
+   * - logic
+     - failures
+     - 0
+   * - logic
+     - symbol_failures
+     - 0
+   * - logic
+     - stray_slots
+     - 0
+   * - logic
+     - pol_rule_violations
+     - 0
+   * - logic
+     - data_edge_violations
+     - 0
+   * - logic
+     - symbols
+     - 447
+   * - logic
+     - symbols_ook
+     - 124
+   * - logic
+     - symbols_bpsk
+     - 145
+   * - logic
+     - symbols_ppm
+     - 117
+   * - logic
+     - symbols_off
+     - 61
+   * - logic
+     - slots
+     - 579
+   * - logic
+     - pulses
+     - 325
+   * - logic
+     - pulses_negative
+     - 67
+   * - logic
+     - min_correlation
+     - 0.9851
+   * - reset
+     - unknown_outputs
+     - 0
+   * - reset
+     - unknown_outputs_rtl
+     - 0
+   * - reset
+     - unknown_outputs_netlist
+     - 0
+   * - reset
+     - netlist_mismatches
+     - 0
+   * - reset
+     - reset_errors
+     - 0
+   * - reset
+     - cycles
+     - 420
+   * - reset
+     - netlist_cells
+     - 17
 
 
 Energy parts

@@ -93,7 +93,7 @@ Ports
      - out
      - antenna port, AC-coupled to 50 ohm, idle at half the supply
 
-pol must settle before data rises. A pol change 0.15 ns before the data edge at slow gave the same negative pulse within 2 ps as one made 1.5 ns before (a design run of the ``pulse_neg`` bench), and ``func_bpsk`` changes pol 0.15, 0.25 and 0.4 ns before its data edges. A pol change while data is high takes effect after data falls, and a pol change with no data edge moves ``out`` by less than 1% of the pulse (``pol_step``).
+pol must settle before data rises, by 130 ps at slow, 90 ps at tt and 70 ps at fast. With less lead the data edge reaches its line late (``make pol-setup``, which moves pol ever closer to the data edge in both directions and takes the shortest lead that keeps the edge's delay to its line within 1 ps). ``func_bpsk`` changes pol 0.15, 0.25 and 0.4 ns before its data edges. A pol change while data is high takes effect after data falls, and a pol change with no data edge moves ``out`` by less than 1% of the pulse (``pol_step``).
 
 Operating conditions
 --------------------
@@ -128,7 +128,7 @@ Operating conditions
 
 The load is the bench's antenna port: a 150 fF pad, 100 pF of AC coupling and 50 ohm. The data and pol sources are 0 V to vdd behind 50 ohm with 50 ps edges, and the bias is 20 uA. The codes of each corner are set in ``spice/trim.spice``. Each lies nearest the centre of its line's stage-delay window at that corner, found by sweeping the code and holding line N's pulse to the pulse rows and line P's to the negative pulse's rows and pol_match (the stage-delay window document, ``make window`` on commit d2730a5). Both lines take the same code at every corner.
 
-Every figure below comes from the sign-off run, ``make signoff`` on commit 8e017df on 2026-12-21, unless it names another run. The benches simulate the whole circuit with both instances of mintx_core extracted (Magic, capacitance only) and the other blocks as schematics with estimated wire loads.
+Every figure below comes from the sign-off run, ``make signoff`` on commit 9e5e306 on 2026-12-21, unless it names another run. The benches simulate the whole circuit with both instances of mintx_core extracted (Magic, capacitance only) and the other blocks as schematics with estimated wire loads.
 
 .. include:: characteristics.rst
 
@@ -153,7 +153,136 @@ PRBS spectrum
 
 .. image:: prbs_psd.png
 
-The plot is of the sign-off run's model bench at each corner. The real-number model (``model/mintx_model.sv``, run in Verilator with 1 ps steps) sums the four lobes of output current and passes them through the single pole of the out node. Each lobe is a power of a half cosine with its own delay, rise and fall half-widths, amplitude and exponent. The model bench takes them, at each corner, from mintx_core driven by the whole circuit's own tap waveforms, with the output devices' idle current taken off, and takes the pole from a fit of i = v/R + C dv/dt at out. It then runs the specification's 1024-bit PRBS and removes the mean pulse. A 1024-bit record is not a whole PRBS-10 period, so the highest 1 MHz bin, which the row binds, lies above the mean continuous PSD. Near 1.5 GHz the continuous PSD rises over the indoor emission mask (14.3 dB at fast), and the mean pulse's lines at 1 and 2 GHz reach -36.3 and -37.2 dBm at fast. The specification binds neither, and both are recorded in the model figures. The model fires the positive pulse only, and its BPSK and PPM records come with the modulator.
+The plot is of the sign-off run's model bench at each corner. The real-number model (``model/mintx_model.sv``, run in Verilator with 1 ps steps) sums the four lobes of output current and passes them through the single pole of the out node. Each lobe is a power of a half cosine with its own delay, rise and fall half-widths, amplitude and exponent. The model bench takes them, at each corner, from mintx_core driven by the whole circuit's own tap waveforms, with the output devices' idle current taken off, and takes the pole from a fit of i = v/R + C dv/dt at out. It then runs the specification's 1024-bit PRBS and removes the mean pulse. A 1024-bit record is not a whole PRBS-10 period, so the highest 1 MHz bin, which the row binds, lies above the mean continuous PSD. Near 1.5 GHz the continuous PSD rises over the indoor emission mask (14.3 dB at fast), and the mean pulse's lines at 1 and 2 GHz reach -36.3 and -37.2 dBm at fast. The specification binds neither, and both are recorded in the model figures. The model fires on each rising data edge, and pol as sampled at that edge selects one of two lobe sets. The positive set comes from core 0 driven by line N's tap waveforms and the negative set from core 1 driven by line P's, each with the other line held idle, from a whole-circuit run that fires one pulse of each polarity. The negative pulse's peak frequency agrees with the transistors' as closely as the positive pulse's (the project's own row model_agreement_neg). The model's BPSK and PPM records are not built yet.
+
+Modulator
+---------
+
+mintx_mod (``rtl/mintx_mod.sv``) turns a 1 GHz bit clock and NRZ data into data and pol for the generator. It is synthesisable SystemVerilog, placed and routed on the kit's standard cells by the stock OpenROAD flow (``make flow``). Every slot is 1 ns, one clock cycle. A pulsed slot has data high in its first half, and pol moves only in the second half of the slot before a pulse, while data is low, so mintx_edge has about half a slot to latch it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode1, mode0
+     - mode
+     - symbol
+     - data
+     - pol
+   * - 00
+     - OOK
+     - one slot, 1 Gb/s
+     - high in the first half of the slot for a one
+     - low
+   * - 01
+     - BPSK
+     - one slot, 1 Gb/s
+     - high in the first half of every slot
+     - low for a one (positive pulse), high for a zero
+   * - 10
+     - PPM
+     - two slots, 500 Mb/s
+     - high in the first half of the first slot for a zero, of the second slot for a one
+     - low
+   * - 11
+     - off
+     - one slot
+     - low
+     - low
+
+din and the mode are sampled at the rising clock edge that starts the last slot before a symbol, and the symbol's first slot starts at the next rising edge. The edge that starts the second slot of a PPM symbol samples nothing, so a mode change takes effect at the next symbol start, and PPM's din must hold for the two cycles of its symbol. A PPM one followed by a zero puts two pulses 1 ns apart, as two OOK ones. rst_n clears every register and both latches at once, so data and pol are low under reset. Its release is timed like din's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - register
+     - cell
+     - timing
+     - function
+   * - fire
+     - sg13g2_dfrbpq_1
+     - rising edge
+     - the next slot carries a pulse
+   * - pol_next
+     - sg13g2_dfrbpq_1
+     - rising edge
+     - the next slot's polarity
+   * - second
+     - sg13g2_dfrbpq_1
+     - rising edge
+     - the next slot is the second of a PPM symbol
+   * - late
+     - sg13g2_dfrbpq_1
+     - rising edge, loaded at a PPM symbol's start
+     - the PPM symbol's pulse is in its second slot
+   * - toggle
+     - sg13g2_dfrbpq_1
+     - rising edge
+     - toggles at the start of each pulsed slot
+   * - follow
+     - sg13g2_dllrq_1
+     - transparent while clk is low
+     - follows toggle in the second half of the slot; data is toggle XOR follow
+   * - pol_held
+     - sg13g2_dllrq_1
+     - transparent while clk is low
+     - drives pol, taking pol_next in the second half of the slot before its pulse
+
+toggle and follow never change in the same half cycle, so their XOR is free of glitches, and no clock reaches an output.
+
+.. image:: modulator_modes.png
+
+The plot is of the sign-off run's logic bench: five OOK symbols, five BPSK symbols and five PPM symbols from the first pass over the mode changes, with pol rising in the second half of the slot before each BPSK zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - launched by
+     - path
+     - at the pin, slow (ns)
+     - at the pin, fast (ns)
+   * - data rises
+     - the rising edge that starts a pulsed slot
+     - clock tree, toggle, XOR
+     - 0.75 to 0.89
+     - 0.31 to 0.37
+   * - data falls
+     - the falling edge of that slot
+     - clock tree, follow, XOR
+     - 0.81 at most, after the falling edge
+     - 0.34 at most, after the falling edge
+   * - pol moves
+     - the falling edge of the slot before the pulse
+     - clock tree, pol_held
+     - 1.14 at most, after the rising edge before
+     - 0.77 at most, after the rising edge before
+
+The times are OpenSTA's on the routed block at each Liberty corner alone (sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C), with a 5% derate. data and pol drive mintx_edge beside the block without port buffers.
+
+mintx_edge latches pol when data rises. pol must reach the pins 130 ps before data at slow, 90 ps at tt and 70 ps at fast, which is the shortest lead that keeps the data edge's delay to its line within 1 ps of a long lead's (``make pol-setup`` with the pol_setup bench of commit 9e5e306, whole circuit with the core extracted, leads stepped by 20 to 40 ps). The constraint gives pol an output delay of that setup less data's earliest rise at the same Liberty corner, against the rising clock edge, because pol is judged against data's next rise and not against the clock. At slow pol then leads data's next rise by 0.60 ns, and at fast by 0.54 ns. Each of data's edges must reach its pin within one slot of the clock edge that launched it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+   * - setup slack (ns)
+     - 0.033
+     - 0.340
+   * - hold slack (ns)
+     - 0.067
+     - 0.141
+   * - routing violations
+     - 0
+     -
+   * - logic cells, area
+     - 29 cells, 535 um²
+     -
+
+The worst setup path at slow is inside the block, from second through the PPM slot logic to late. The flow runs on a 120 by 120 um die with an 80 by 80 um core, which the stock power grid needs.
+
+The ``logic`` bench drives the real-number model from mintx_mod, built together in Verilator with the model's tt lobes, and decodes every slot from the model's output: a pulse by its correlation with the model's own positive pulse (at least 0.9 in magnitude, its sign giving the polarity, and at least half the reference's peak-to-peak), a quiet slot by staying under 15% of it. It sends every mode from reset, a PRBS in each, runs of equal and of alternating BPSK bits, PPM ones followed by zeros, and every mode change with random bits and with ones and zeros on both sides, 447 symbols in 579 slots, and checks that pol moves only while data and clk are low and that data's edges fall on the clock's. Every symbol decoded right, and the negative pulses correlated with the positive reference by -0.985. The ``reset`` bench runs an Icarus testbench on the RTL and on a yosys netlist of the kit's cells (17 cells, the kit's Verilog models), with din and the mode toggling under reset and resets asserted with clk high and with clk low in the middle of BPSK. It found no unknown output under or after reset, and no difference between the RTL and the netlist.
 
 Crossings
 ---------
@@ -253,4 +382,4 @@ The drawn core measures 64.7 by 66.3 um (4291 um², the sign-off area figure), a
 Open items
 ----------
 
-The skew row is open. With one line a polarity the line switches no longer take part, and each polarity alone spreads by 1.74 ps (positive) and 1.78 ps (negative) over 30 samples. The positive pulse keeps a mean of 3.9 ps, the difference of its NOR and NAND paths, and the row, which takes the worse polarity of each sample, spans -8.9 to 14.0 ps at 3σ against 5 ps. Most of the mismatch is in the core's first tap inverters (design failures, skew of each polarity on its own line). Two crossings outside the specification's corners, slow and hot and fast and cold, miss the pulse rows in both polarities (the crossings above). The pulse-position mode, the modulator mintx_mod with its logic rows, and the model's BPSK and PPM records are not built yet.
+The skew row is open. With one line a polarity the line switches no longer take part, and each polarity alone spreads by 1.74 ps (positive) and 1.78 ps (negative) over 30 samples. The positive pulse keeps a mean of 3.9 ps, the difference of its NOR and NAND paths, and the row, which takes the worse polarity of each sample, spans -8.9 to 14.0 ps at 3σ against 5 ps. Most of the mismatch is in the core's first tap inverters (design failures, skew of each polarity on its own line). Two crossings outside the specification's corners, slow and hot and fast and cold, miss the pulse rows in both polarities (the crossings above). The modes on transistors (mintx_tx, the modulator's routed netlist in front of the generator, with func_bpsk and func_ppm run from it) and the model's BPSK and PPM records are not built yet, so function_ppm stands in ``signoff/pending``.

@@ -147,3 +147,14 @@ Planted fault left the negative pulse with no figures
 
 Crossings in both polarities
    ``make crossings`` on commit 8e017df ran each line's own pulse at five crossings. Three hold every row in both polarities. At slow and hot the positive pulse gives 194 mV with the band below 3.1 GHz 4.8 dB down (206 mV and 6.0 dB on the two-line design) and the negative one 179 mV with 1.5 dB and pol_match 0.61, and at fast and cold the band is 9.6 and 10.8 dB down. Both come from the drift of a line's even against its odd windows (push against pull, above), which the negative pulse follows as well, and both crossings stay listed as out of reach.
+
+Modulator
+---------
+
+The entries below were met on the modulator mintx_mod in design runs of the ``flow`` bench (the stock OpenROAD flow and OpenSTA at each Liberty corner alone).
+
+pol timed against the fast corner's data at slow
+   The first constraint gave pol an output delay of the edge latch's setup less data's earliest rise over both corners, 0.34 ns at fast. At slow pol, launched by the falling clock edge, passed two clock buffers (0.25 ns), the latch (0.37 ns) and a port buffer (0.13 ns) and reached its pin at 1.255 ns, 0.065 ns after the 1.19 ns required. On one die both signals sit at the same corner, and at slow data's next rise came 0.83 ns after its clock edge, so pol led it by 0.43 ns. pol is now judged against data's earliest rise at the same corner (0.74 ns at slow, 0.31 ns at fast, each rounded down from the routed block), and the bench fails when the routed data rises earlier than the figure the constraint assumes.
+
+Port buffers took data past its slot at slow
+   Each of data's edges must reach its pin within one slot of the clock edge that launched it. Behind the flow's port buffer the rise took 1.019 ns at slow (clock tree 0.31 ns, register 0.35 ns, XOR 0.19 ns, buffer 0.17 ns), 0.019 ns over. data and pol drive mintx_edge beside the block, so the outputs now go without port buffers, and the rise takes 0.89 ns.

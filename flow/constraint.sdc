@@ -23,7 +23,7 @@ set_load 0.005 [get_ports pol]
 
 # pol
 # setup of mintx_edge's pol latch with its real load, in ns: the shortest lead of pol over data at the pins
-# that keeps the data edge's delay to its line within 1 ps (pol_setup bench, slow corner, the worst of three)
+# that keeps the data edge's delay to its line within 1 ps (make pol-setup, slow corner, the worst of three)
 set pol_setup 0.13
 
 # earliest rise of data at its pin at each Liberty corner, rounded down (flow bench)

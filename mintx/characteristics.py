@@ -9,7 +9,10 @@ from pathlib import Path
 from mintx.window import CODES, CORNERS, printed_figures, stage_delay, sweep
 
 CONFIGS = {"mintx": "signoff/mintx.toml", "mintx_core": "signoff/mintx_core.toml"}
-MODEL_ROWS = ("model_psd", "model_agreement")
+MODEL_ROWS = ("model_psd", "model_agreement", "model_agreement_neg")
+LOGIC_SOURCES = {"logic_bench": "mintx_mod RTL around the model, Verilator",
+                 "logic_reset": "RTL and synthesised netlist, Icarus"}
+FLOW_ROWS = ("logic_setup_slow", "logic_hold_slow", "logic_setup_fast", "logic_hold_fast", "logic_routing")
 PENDING = "signoff/pending"
 
 
@@ -44,6 +47,10 @@ def number(value):
 def source(name, config, netlists):
     if name in MODEL_ROWS:
         return "model, parameters from the extracted core"
+    if name in LOGIC_SOURCES:
+        return LOGIC_SOURCES[name]
+    if name in FLOW_ROWS:
+        return "routed mintx_mod, OpenSTA"
     if config == "mintx_core":
         return "core extracted"
     if "layout" in netlists:
@@ -90,10 +97,27 @@ def model_section(run):
              "fpk_model_ghz", "fpk_transistor_ghz", "fpk_error_pct", "vpp_model_mv", "vpp_transistor_mv",
              "r_out_ohm", "c_out_ff", "lobe_fit_error_pct"]
     names += [f"lobe_{lobe}_{field}" for lobe in "abcd" for field in ("delay_ps", "rise_ps", "fall_ps", "amp_ma", "shape")]
+    names += ["fpk_model_neg_ghz", "fpk_transistor_neg_ghz", "fpk_error_neg_pct", "vpp_model_neg_mv",
+              "vpp_transistor_neg_mv"]
+    names += [f"lobe_neg_{lobe}_{field}" for lobe in "abcd"
+              for field in ("delay_ps", "rise_ps", "fall_ps", "amp_ma", "shape")]
     names += [f"line_{ghz}ghz_dbm" for ghz in range(1, 13)]
     return list_table("Model figures", ["figure"] + list(CORNERS), by_corner(run, "model", names, 3),
                       "Printed by the model bench. The mask margin is against the indoor UWB emission mask, "
-                      "and the lines at multiples of 1 GHz are the mean pulse's, recorded and not bound.")
+                      "and the lines at multiples of 1 GHz are the mean pulse's, recorded and not bound. "
+                      "Lobes a to d are in time order, lobe_ for the positive pulse and lobe_neg_ for the "
+                      "negative one.")
+
+
+def modulator_section(run):
+    rows = []
+    for bench in ("flow", "logic", "reset"):
+        figures = printed(Path(run) / "mintx" / "spec" / bench / "tt")
+        rows += [[bench, name, f"{value:.4g}"] for name, value in figures.items()]
+    return list_table("Modulator figures", ["bench", "figure", "value"], rows,
+                      "Printed by the flow bench (the routed mintx_mod, OpenSTA at each Liberty corner alone), "
+                      "the logic bench (mintx_mod around the model) and the reset bench (Icarus). None of them "
+                      "depends on the analog corner.")
 
 
 def jitter_section(run):
@@ -195,7 +219,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         trim = trim_section(args.window).replace("in the trim sweep,", f"in the trim sweep ({args.window_label}),")
-        sections = [table(args.run, args.label), model_section(args.run), energy_section(args.run),
+        sections = [table(args.run, args.label), model_section(args.run), modulator_section(args.run),
+                    energy_section(args.run),
                     jitter_section(args.run), skew_section(args.run), trim]
         header = f".. written by python3 -m mintx.characteristics from {args.label}; do not edit\n\n"
         args.output.write_text(header + "\n\n".join(sections))

@@ -89,9 +89,48 @@ def plot_trim(runs, output, title):
     finish(figure, axis, "trim code", "stage delay (ps)", title, output)
 
 
+def plot_modes(folder, output, title):
+    """A stretch of the logic bench: OOK, BPSK and PPM back to back, with data, pol and the model's output."""
+    from benches.logic import MODES, schedule
+
+    plan = schedule()
+    modes = [symbol[0] for symbol in plan.symbols]
+    start = next(index for index in range(len(modes) - 15)
+                 if modes[index:index + 15] == ["ook"] * 5 + ["bpsk"] * 5 + ["ppm"] * 5)
+    first = plan.symbols[start][2]
+    last = plan.symbols[start + 14][2] + plan.symbols[start + 14][3]
+
+    per_bit = 1000
+    v = np.fromfile(folder / "link.f64", dtype="<f8")
+    states = np.fromfile(folder / "link.levels", dtype=np.uint8)
+    if v.size != states.size or v.size < last * per_bit:
+        raise WaveformError(f"{folder} holds {v.size} output and {states.size} level values, too few for the plot")
+    window = slice(first * per_bit, last * per_bit)
+    t = np.arange(v.size)[window] * 1e-3
+
+    figure, (logic, analog) = plt.subplots(2, 1, figsize=(9, 4.2), sharex=True, height_ratios=(1, 2))
+    logic.plot(t, (states[window] & 1) + 1.5, lw=1, label="data")
+    logic.plot(t, (states[window] >> 1) & 1, lw=1, label="pol")
+    logic.set_yticks([])
+    logic.legend(fontsize=8, loc="center left", bbox_to_anchor=(1.0, 0.5))
+    for index in range(start, start + 15, 5):
+        mode, _, slot, _ = plan.symbols[index]
+        logic.text(slot, 2.7, f"{mode.upper()} ({MODES[mode]})", fontsize=8)
+        for axis in (logic, analog):
+            axis.axvline(slot, color="grey", lw=0.6, ls="--")
+    logic.set_ylim(-0.3, 3.2)
+    analog.plot(t, v[window] * 1e3, lw=0.8, color="black")
+    analog.set_xlabel("time (ns)")
+    analog.set_ylabel("model output (mV)")
+    analog.grid(alpha=0.3)
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m mintx.plot", description="Plot the pulse, the PRBS spectrum and the trim curve.")
-    parser.add_argument("kind", choices=("pulse", "corners", "psd", "trim"))
+    parser = argparse.ArgumentParser(prog="python3 -m mintx.plot", description="Plot the pulse, the PRBS spectrum, the trim curve and the modulator's modes.")
+    parser.add_argument("kind", choices=("pulse", "corners", "psd", "trim", "modes"))
     parser.add_argument("source", type=Path, help="run folder (pulse), or the folder of the corners' runs")
     parser.add_argument("output", type=Path, help="PNG to write")
     parser.add_argument("--title", default="")
@@ -103,6 +142,8 @@ def main(argv=None):
             plot_pulse([args.source / corner for corner in CORNERS], args.output, args.title, list(CORNERS))
         elif args.kind == "psd":
             plot_psd(args.source, args.output, args.title)
+        elif args.kind == "modes":
+            plot_modes(args.source, args.output, args.title)
         else:
             plot_trim(args.source, args.output, args.title)
     except (WaveformError, ValueError) as err:

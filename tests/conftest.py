@@ -1,8 +1,11 @@
+import os
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 PEAK_FREQUENCY = 6.85e9
 SIGMA = np.sqrt(5) / (2 * np.pi * PEAK_FREQUENCY)
@@ -42,3 +45,14 @@ def write_wrdata(path, t, columns):
 @pytest.fixture
 def cases():
     return CASES
+
+
+@pytest.fixture(scope="session")
+def model_build():
+    """make model once for the session: the model alone and the model behind mintx_mod, in build/model."""
+    # An outer make's job server is not open to this one, so its flags are dropped.
+    env = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    result = subprocess.run(["make", "-s", "-j2", "-f", "model/model.mk", "model"], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return ROOT / "build/model"

@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -22,12 +21,7 @@ PER_BIT = 1000
 
 
 @pytest.fixture(scope="module")
-def binary():
-    # An outer make's job server is not open to this one, so its flags are dropped.
-    env = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    result = subprocess.run(["make", "-s", "-j2", "-f", "model/model.mk", "model"], cwd=ROOT, env=env,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
+def binary(model_build):
     assert BINARY.is_file()
     return BINARY
 

@@ -45,7 +45,7 @@ These are schematic runs of the dline bench and whole-circuit runs of the pulse 
 
 ## Results
 
-Figures are from `make signoff` on commit 8e017df, on 2026-12-21 (the sign-off run). mintx_core is drawn (`layout/mintx_core.tcl`), and every bench of `signoff/mintx.toml` simulates its extracted netlist (Magic, capacitance only) in both instances, with the other leaves as schematics with estimated wire loads. The source column says so as "whole circuit, core extracted". The model rows come from the real-number model, whose lobe and load figures the model bench takes from the same extracted core at each corner. Worst figures are over tt, slow (ss, 1.08 V, -40 C, wcs) and fast (ff, 1.32 V, 85 C, bcs), each at its own code. The datasheet (`doc/datasheet.rst`) has every figure of the run with its minimum and maximum.
+Figures are from `make signoff` on commit 9e5e306, on 2026-12-21 (the sign-off run). mintx_core is drawn (`layout/mintx_core.tcl`), and every bench of `signoff/mintx.toml` simulates its extracted netlist (Magic, capacitance only) in both instances, with the other leaves as schematics with estimated wire loads. The source column says so as "whole circuit, core extracted". The model rows come from the real-number model, whose lobe and load figures the model bench takes from the same extracted core at each corner. Worst figures are over tt, slow (ss, 1.08 V, -40 C, wcs) and fast (ff, 1.32 V, 85 C, bcs), each at its own code. The datasheet (`doc/datasheet.rst`) has every figure of the run with its minimum and maximum.
 
 | row | figure | limit | tt | worst corner | status | source |
 |---|---|---|---|---|---|---|
@@ -65,7 +65,13 @@ Figures are from `make signoff` on commit 8e017df, on 2026-12-21 (the sign-off r
 | energy | energy per pulse at 1 Gb/s, all ones (pJ) | at most 8 | 4.09 | tt only | met | whole circuit, core extracted |
 | energy_stretch | the same | at most 4 | 4.09 | tt only | missed (stretch) | whole circuit, core extracted |
 | model_psd | model PSD of a 1024-bit PRBS, 1 MHz bins (dBm/MHz) | at most -41.3 | -48.4 | -46.4 at fast | met | model, from the extracted core |
-| model_agreement | model against transistor peak frequency (%) | at most 5 | 0.38 | 1.85 at slow | met | model, from the extracted core |
+| model_agreement | model against transistor peak frequency (%) | at most 5 | 0.37 | 1.84 at slow | met | model, from the extracted core |
+| logic_bench | symbols decoded wrongly, mintx_mod driving the model in every mode | 0 | 0 | no corner | met | RTL and model, Verilator |
+| logic_reset | outputs unknown under and after reset | 0 | 0 | no corner | met | RTL and synthesised netlist, Icarus |
+| logic_setup_slow, logic_setup_fast | worst setup slack, slow and fast Liberty corners, 5% derate (ns) | at least 0 | 0.033, 0.340 | | met | routed mintx_mod, OpenSTA |
+| logic_hold_slow, logic_hold_fast | worst hold slack, slow and fast Liberty corners, 5% derate (ns) | at least 0 | 0.067, 0.141 | | met | routed mintx_mod, OpenSTA |
+| logic_routing | violations after detailed routing | 0 | 0 | | met | routed mintx_mod |
+| function_ppm | PPM symbols in the wrong slot or missing, mintx_tx | 0 | | | not built, pending | |
 | core_amplitude | the core alone, taps one trimmed stage delay apart (mV) | at least 200 | 404 | 249 at slow | met, SIGNOFF PASS (`signoff run signoff/mintx_core.toml` on the same commit) | core extracted |
 
 The project adds rows of its own at the specification's limits, all met in the same run.
@@ -78,6 +84,7 @@ The project adds rows of its own at the specification's limits, all met in the s
 | neg_ringing | negative pulse, 0.7 ns after the centre (% of peak) | at most 10 | 0.41 | 0.83 | 0.22 |
 | pol_match | negative pulse against the negated positive one, no shift | at least 0.95 | 0.987 | 0.985 | 0.983 |
 | pol_step | out's largest step after a pol edge with data idle or held high (% of the pulse) | at most 2 | 0.57 | 0.71 | 0.80 |
+| model_agreement_neg | the model's negative pulse against the transistors' peak frequency (%) | at most 5 | 0.29 | 1.49 | 0.10 |
 | ones_amplitude, ones_low_band_rejection | a one after 24 ones, out and vmid settled (mV, dB; CI run below, with the run-of-ones current taken from the sign-off run's core bench) | 200, 12 | 381, 14.2 | 234, 13.9 | 456, 15.0 |
 | net_charge | net over total charge of a pulse, core bench (%) | within 5 | 0.7 | -3.2 | -3.9 |
 
@@ -85,7 +92,7 @@ At tt the positive pulse peaks at 6.30 GHz, its lobes are +95, -191, +192 and -1
 
 The skew row is open. Each polarity now depends on one line, so the line switches fall out of it: the positive pulse alone gives 3.93 ± 1.74 ps and the negative -1.83 ± 1.78 ps (mean and sigma over 30 samples). The row takes the worse polarity of each sample, and the positive pulse's systematic 3.9 ps, the difference of the NOR and NAND paths that a deskew resistor took out between the two lines of the earlier design, spreads its samples over -8.9 to 14.0 ps at 3σ. Mismatch on one group of devices at a time puts most of the rest in the core's first tap inverters (1.0 and 1.5 ps), so resizing the tap chains and matching the two paths inside the core is the next skew design (`doc/failures.rst`, skew of each polarity on its own line).
 
-The drawn core is 64.7 by 66.3 um (4291 um2), with DRC clean and LVS matched, and it gives 404, 249 and 479 mV at tt, slow and fast on its own bench. The planted faults `nor_b_taps` (core 0's NOR B on the wrong taps), `bias_mirror_m3` (the bias mirror's reference entered with m=3, which lifts the model's PSD over its limit at fast) and `md_finger_missing` (MD one finger short in the layout) failed `function_typical`, `model_psd` and LVS in the sign-off run, as they must. The fourth, `core1_forward` (core 1 wired to line P's taps in forward order), fires core 1 on the return edge, and there the pulse post found too few lobes and gave `pol_match` no value, which the sign-off does not count as caught. The post now seeks the lobes over the whole spectrum window and gives pol_match 0.008 on that waveform (`doc/failures.rst`), and CI checks the fault on every landing. Every open row stands in `signoff/pending` with its reason. So do the two crossings that miss (`doc/crossings.rst`, `make crossings` on commit 8e017df): at slow and hot the positive pulse gives 194 mV with the band below 3.1 GHz 4.8 dB down and the negative one 179 mV with 1.5 dB, and at fast and cold the band is 9.6 and 10.8 dB down. Push against pull follows the difference between a line's even and odd windows, which drifts by about 7 ps over temperature, and both crossings stand as out of reach (`doc/failures.rst`).
+The drawn core is 64.7 by 66.3 um (4291 um2), with DRC clean and LVS matched, and it gives 404, 249 and 479 mV at tt, slow and fast on its own bench. The planted faults all failed their rows in the sign-off run, as they must: `nor_b_taps` (core 0's NOR B on the wrong taps) gave 12 bit errors in `function_typical`, `bias_mirror_m3` (the bias mirror's reference entered with m=3) lifted the model's PSD to -40.0 dBm/MHz at fast in `model_psd`, `core1_forward` (core 1 wired to line P's taps in forward order, so it fires on the return edge) took `pol_match` to 0.005, `mod_ppm_slots` (PPM's two slots swapped in mintx_mod) gave 117 failures in `logic_bench`, and `md_finger_missing` (MD one finger short in the layout) failed LVS in the core's own configuration. Every open row stands in `signoff/pending` with its reason. So do the two crossings that miss (`doc/crossings.rst`, `make crossings` on commit 8e017df): at slow and hot the positive pulse gives 194 mV with the band below 3.1 GHz 4.8 dB down and the negative one 179 mV with 1.5 dB, and at fast and cold the band is 9.6 and 10.8 dB down. Push against pull follows the difference between a line's even and odd windows, which drifts by about 7 ps over temperature, and both crossings stand as out of reach (`doc/failures.rst`).
 
 ![pulse and spectrum at the three corners](doc/pulse_corners.png)
 
@@ -93,13 +100,15 @@ The drawn core is 64.7 by 66.3 um (4291 um2), with DRC clean and LVS matched, an
 
 ![layout of mintx_core](doc/mintx_core_layout.png)
 
-## Pulse position and the modulator
+## The modulator
 
-The specification's pulse-position mode and the synthesised modulator (mintx_mod, which turns a bit clock and NRZ data into data and pol for OOK, BPSK and PPM) are not built yet. Their rows (function_ppm and the seven logic rows) and parts stand in `signoff/pending`, and the datasheet lists them as not built. function_bpsk runs the generator from bench sources until the modulator's netlist takes their place.
+mintx_mod (`rtl/mintx_mod.sv`) turns a 1 GHz bit clock and NRZ data into data and pol: OOK and BPSK at 1 Gb/s, and PPM at 500 Mb/s in two 1 ns slots (mode1 and mode0 at 00, 01 and 10, with 11 sending nothing). data is the XOR of a register that toggles at the start of each pulsed slot and a transparent-low latch that follows it half a slot later, so it is free of glitches and no clock reaches an output. pol comes from a transparent-low latch fed by a register, so it moves in the second half of the slot before its pulse, while data is low. The stock OpenROAD flow places and routes it on the kit's standard cells (`make flow`, 29 cells and 535 um2) with 0.033 and 0.340 ns of setup slack and 0.067 and 0.141 ns of hold slack at the slow and fast Liberty corners under a 5% derate, and no routing violation. pol is constrained against data's next rise at the same corner, by the lead that mintx_edge's pol latch needs over data with its real load: 130, 90 and 70 ps at slow, tt and fast (`make pol-setup`). The `logic` bench builds mintx_mod and the real-number model together in Verilator and decodes each of 447 symbols in every mode and mode change, and the `reset` bench runs an Icarus reset test on the RTL and on the synthesised netlist. Both found no fault. The datasheet has the registers and the edges of each mode.
+
+The modes on transistors, mintx_tx with mintx_mod's routed netlist in front of the generator, are not built yet. function_ppm and the model's BPSK and PPM records stand in `signoff/pending`, and function_bpsk runs the generator from bench sources until the modulator's netlist takes their place.
 
 ## Use
 
-The kit must be under `PDK_ROOT`, with ngspice 45, xschem, Magic, Verilator, a C++ compiler and the `signoff` command on the path. Python packages come from `requirements.txt` into `build/venv`.
+The kit must be under `PDK_ROOT` and the OpenROAD flow scripts under `FLOW_HOME`, with ngspice 45, xschem, Magic, Verilator, Icarus Verilog, yosys, OpenROAD, a C++ compiler and the `signoff` command on the path. Python packages come from `requirements.txt` into `build/venv`.
 
 ```
 make pulse    # simulates the whole generator at typical and writes doc/pulse_tt.png
@@ -118,7 +127,9 @@ Longer runs are make targets whose results are committed.
 | `make blocks` | dline and core benches at tt | printed |
 | `make layout-png` | the drawn core through KLayout's Python (`PYTHON_EXE`) | `doc/mintx_core_layout.png` |
 | `make plots` | the datasheet's plots from the last `make signoff` and `make window` | `doc/*.png` |
-| `make model` | the real-number model through Verilator | `build/model/mintx_model` |
+| `make model` | the real-number model through Verilator, alone and behind mintx_mod | `build/model/mintx_model`, `build/model/mintx_tx_model` |
+| `make flow` | mintx_mod through the kit's stock OpenROAD flow | `build/flow` (no GDS or ODB is committed) |
+| `make pol-setup` | the pol_setup bench at tt, slow and fast | printed; the worst goes into `flow/constraint.sdc` |
 
 ## Layout of the project
 
@@ -127,9 +138,11 @@ Longer runs are make targets whose results are committed.
 | xschem/ | leaf schematics and symbols |
 | spice/ | the top level `mintx`, the trim codes and the run-of-ones current |
 | layout/ | the Magic script that draws mintx_core, and the picture's script |
-| model/ | the real-number SystemVerilog model, its Verilator harness and make fragment |
-| benches/ | ngspice decks, the shared bench fixture, the command benches (skew, jitter, model) and the sweep scripts |
+| rtl/ | the modulator mintx_mod in SystemVerilog |
+| flow/ | the OpenROAD flow's configuration, constraints, hooks and run script, and the per-corner timing script |
+| model/ | the real-number SystemVerilog model, the model behind mintx_mod, their Verilator harnesses and make fragment |
+| benches/ | ngspice decks, the shared bench fixture, the command benches (skew, jitter, model, logic, reset, flow) and the sweep scripts |
 | mintx/ | measurement code: pulse figures and spectrum, bit judge, pol step, PSD, trim search, window, jitter sum, lobe fit, model wrapper, datasheet tables |
-| tests/ | tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| tests/ | tests of the measurement code and the benches, the reset testbench in `tests/logic/`, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures, stage-delay window, crossings, plots |
