@@ -115,7 +115,7 @@ make pulse    # simulates the whole generator at typical and writes doc/pulse_tt
 make check    # the tests and the sign-off, which .ci/run calls
 ```
 
-`make check` runs the tests of the measurement code and the model, netlists the schematics, draws the core (`make layout`), builds the model (`make model`) and runs `signoff run` on each configuration in `signoff/`. `signoff` is the project's sign-off tool and is needed to build and check the design. The last line it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints. On 8 cores `.ci/run` took 48 minutes in a clean clone of commit b7cc5c0 (17:30:43 to 18:18:49, exit 0, "171 passed", SIGNOFF OPEN mintx with only skew failing among the binding rows, faults 3 of 3, SIGNOFF PASS mintx_core), with `make crossings` sharing the machine for its first 24 minutes. That is over the 30-minute aim. The jitter bench, a DC sweep and a noise run for each of 28 stages at every corner, takes the longest, and every other figure of that run equals the sign-off run's.
+`make check` runs the tests of the measurement code and the model, netlists the schematics, draws the core (`make layout`), builds the model (`make model`) and runs `signoff run` on each configuration in `signoff/`. `signoff` is the project's sign-off tool and is needed to build and check the design. The last line it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints. On 8 cores `.ci/run` took 50 minutes in a clean clone of commit ebebeec with an empty HOME (21:09:39 to 21:59:19, exit 0, "228 passed", SIGNOFF OPEN mintx with only skew and the unbuilt function_ppm failing, faults 4 of 4, SIGNOFF PASS mintx_core), and every figure equals the sign-off run's. That is over the 30-minute aim. The specification rows took 32 minutes, led by the jitter bench (a DC sweep and a noise run for each of 28 stages at every corner) and the model bench (a whole-circuit run and a core replay for each polarity at every corner), and the planted faults 13 minutes, most of it `bias_mirror_m3`, which reruns the model bench at three corners.
 
 Longer runs are make targets whose results are committed.
 
