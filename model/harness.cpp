@@ -24,8 +24,6 @@ struct Hold {
     int pol;
 };
 
-bool is_level(const std::string& text) { return text == "0" || text == "1"; }
-
 long whole_steps(const std::string& text) {
     if (text.empty() || text.size() > 18) return 0;
     for (char character : text)
@@ -51,11 +49,7 @@ std::vector<Hold> read_stimulus(const std::string& path, long steps_per_bit) {
         long steps = whole_steps(fields[0]);
         if (steps <= 0)
             fail("%s:%d: steps '%s' is not a positive whole number", path.c_str(), number, fields[0].c_str());
-        if (!is_level(fields[1]))
-            fail("%s:%d: data '%s' is not 0 or 1", path.c_str(), number, fields[1].c_str());
-        if (!is_level(fields[2]))
-            fail("%s:%d: pol '%s' is not 0 or 1", path.c_str(), number, fields[2].c_str());
-        Hold hold{steps, fields[1] == "1", fields[2] == "1"};
+        Hold hold{steps, mintx::level_of(fields[1], path, number, "data"), mintx::level_of(fields[2], path, number, "pol")};
 
         // data is low before the first step
         if (hold.data && !data_before) {
@@ -72,19 +66,13 @@ std::vector<Hold> read_stimulus(const std::string& path, long steps_per_bit) {
     return holds;
 }
 
-void write_values(FILE* out, const std::string& path, const std::vector<double>& values) {
-    if (std::fwrite(values.data(), sizeof(double), values.size(), out) != values.size())
-        fail("%s: cannot write (%s)", path.c_str(), std::strerror(errno));
-}
-
 int run(int argc, char** argv) {
     if (argc != 4) fail("usage: mintx_model PARAMS STIM OUT");
     const std::string out_path = argv[3];
     const mintx::Params params = mintx::read_params(argv[1]);
     const std::vector<Hold> holds = read_stimulus(argv[2], params.steps_per_bit());
 
-    FILE* out = std::fopen(out_path.c_str(), "wb");
-    if (!out) fail("%s: cannot write (%s)", out_path.c_str(), std::strerror(errno));
+    FILE* out = mintx::open_output(out_path);
 
     auto context = std::make_unique<VerilatedContext>();
     auto top = std::make_unique<Vmintx_model>(context.get());
@@ -118,15 +106,15 @@ int run(int argc, char** argv) {
             top->clk = 1;
             top->eval();
             if (trace.size() == trace.capacity()) {
-                write_values(out, out_path, trace);
+                mintx::write_values(out, out_path, trace);
                 trace.clear();
             }
         }
         steps += hold.steps;
     }
-    write_values(out, out_path, trace);
+    mintx::write_values(out, out_path, trace);
     top->final();
-    if (std::fclose(out) != 0) fail("%s: cannot write (%s)", out_path.c_str(), std::strerror(errno));
+    mintx::close_output(out, out_path);
 
     std::printf("mintx_model: %ld rising edges, %ld steps\n", edges, steps);
     return 0;
@@ -134,11 +122,4 @@ int run(int argc, char** argv) {
 
 }  // namespace
 
-int main(int argc, char** argv) {
-    try {
-        return run(argc, argv);
-    } catch (const mintx::ModelError& error) {
-        std::fprintf(stderr, "mintx_model: %s\n", error.what());
-        return 2;
-    }
-}
+int main(int argc, char** argv) { return mintx::guarded("mintx_model", run, argc, argv); }

@@ -200,4 +200,38 @@ void drive(Top& top, const Params& params) {
         }
 }
 
+// a field of an input file that must be 0 or 1
+inline bool level_of(const std::string& text, const std::string& path, int number, const char* what) {
+    if (text == "0" || text == "1") return text == "1";
+    fail("%s:%d: %s '%s' is not 0 or 1", path.c_str(), number, what, text.c_str());
+}
+
+// binary outputs of the harnesses
+inline FILE* open_output(const std::string& path) {
+    FILE* file = std::fopen(path.c_str(), "wb");
+    if (!file) fail("%s: cannot write (%s)", path.c_str(), std::strerror(errno));
+    return file;
+}
+
+template <class Value>
+void write_values(FILE* file, const std::string& path, const std::vector<Value>& values) {
+    if (std::fwrite(values.data(), sizeof(Value), values.size(), file) != values.size())
+        fail("%s: cannot write (%s)", path.c_str(), std::strerror(errno));
+}
+
+inline void close_output(FILE* file, const std::string& path) {
+    if (std::fclose(file) != 0) fail("%s: cannot write (%s)", path.c_str(), std::strerror(errno));
+}
+
+// a harness's main: every input or output error exits 2 with its message
+template <class Run>
+int guarded(const char* name, Run run, int argc, char** argv) {
+    try {
+        return run(argc, argv);
+    } catch (const ModelError& error) {
+        std::fprintf(stderr, "%s: %s\n", name, error.what());
+        return 2;
+    }
+}
+
 }  // namespace mintx

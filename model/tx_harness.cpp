@@ -23,11 +23,6 @@ struct Cycle {
     bool din;
 };
 
-bool bit_of(const std::string& text, const std::string& path, int number, const char* what) {
-    if (text == "0" || text == "1") return text == "1";
-    fail("%s:%d: %s '%s' is not 0 or 1", path.c_str(), number, what, text.c_str());
-}
-
 // one line a clock cycle: rst_n, mode (two bits, mode1 first) and din
 std::vector<Cycle> read_cycles(const std::string& path) {
     std::vector<Cycle> cycles;
@@ -43,25 +38,13 @@ std::vector<Cycle> read_cycles(const std::string& path) {
         const std::string& mode = fields[1];
         if (mode.size() != 2)
             fail("%s:%d: mode '%s' is not two bits", path.c_str(), number, mode.c_str());
-        cycles.push_back(Cycle{bit_of(fields[0], path, number, "rst_n"),
-                               bit_of(mode.substr(0, 1), path, number, "mode1"),
-                               bit_of(mode.substr(1, 1), path, number, "mode0"),
-                               bit_of(fields[2], path, number, "din")});
+        cycles.push_back(Cycle{mintx::level_of(fields[0], path, number, "rst_n"),
+                               mintx::level_of(mode.substr(0, 1), path, number, "mode1"),
+                               mintx::level_of(mode.substr(1, 1), path, number, "mode0"),
+                               mintx::level_of(fields[2], path, number, "din")});
     }
     if (cycles.empty()) fail("%s: no cycles", path.c_str());
     return cycles;
-}
-
-FILE* open_output(const std::string& path) {
-    FILE* file = std::fopen(path.c_str(), "wb");
-    if (!file) fail("%s: cannot write (%s)", path.c_str(), std::strerror(errno));
-    return file;
-}
-
-template <class Value>
-void write_values(FILE* file, const std::string& path, const std::vector<Value>& values) {
-    if (std::fwrite(values.data(), sizeof(Value), values.size(), file) != values.size())
-        fail("%s: cannot write (%s)", path.c_str(), std::strerror(errno));
 }
 
 void apply(Vmintx_tx_model& top, const Cycle& cycle) {
@@ -97,8 +80,8 @@ int run(int argc, char** argv) {
     // The clock is high in the first half of each cycle. Inputs change at its falling edge, half a
     // cycle before the rising edge that samples them, and clk moves while step_clk is low so the
     // model sees data only after the modulator has settled.
-    FILE* out = open_output(out_path);
-    FILE* levels = open_output(levels_path);
+    FILE* out = mintx::open_output(out_path);
+    FILE* levels = mintx::open_output(levels_path);
     std::vector<double> trace;
     std::vector<unsigned char> states;
     trace.reserve(period);
@@ -114,14 +97,14 @@ int run(int argc, char** argv) {
             top->step_clk = 1;
             top->eval();
         }
-        write_values(out, out_path, trace);
-        write_values(levels, levels_path, states);
+        mintx::write_values(out, out_path, trace);
+        mintx::write_values(levels, levels_path, states);
         trace.clear();
         states.clear();
     }
     top->final();
-    if (std::fclose(out) != 0) fail("%s: cannot write (%s)", out_path.c_str(), std::strerror(errno));
-    if (std::fclose(levels) != 0) fail("%s: cannot write (%s)", levels_path.c_str(), std::strerror(errno));
+    mintx::close_output(out, out_path);
+    mintx::close_output(levels, levels_path);
 
     std::printf("mintx_tx_model: %zu cycles, %ld steps\n", cycles.size(), static_cast<long>(cycles.size()) * period);
     return 0;
@@ -129,11 +112,4 @@ int run(int argc, char** argv) {
 
 }  // namespace
 
-int main(int argc, char** argv) {
-    try {
-        return run(argc, argv);
-    } catch (const mintx::ModelError& error) {
-        std::fprintf(stderr, "mintx_tx_model: %s\n", error.what());
-        return 2;
-    }
-}
+int main(int argc, char** argv) { return mintx::guarded("mintx_tx_model", run, argc, argv); }
