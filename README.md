@@ -102,7 +102,7 @@ The drawn core is 64.7 by 66.3 um (4291 um2), with DRC clean and LVS matched, an
 
 ## The modulator
 
-mintx_mod (`rtl/mintx_mod.sv`) turns a 1 GHz bit clock and NRZ data into data and pol: OOK and BPSK at 1 Gb/s, and PPM at 500 Mb/s in two 1 ns slots (mode1 and mode0 at 00, 01 and 10, with 11 sending nothing). data is the XOR of a register that toggles at the start of each pulsed slot and a transparent-low latch that follows it half a slot later, so it is free of glitches and no clock reaches an output. pol comes from a transparent-low latch fed by a register, so it moves in the second half of the slot before its pulse, while data is low. The stock OpenROAD flow places and routes it on the kit's standard cells (`make flow`, 29 cells and 535 um2) with 0.033 and 0.340 ns of setup slack and 0.067 and 0.141 ns of hold slack at the slow and fast Liberty corners under a 5% derate, and no routing violation. pol is constrained against data's next rise at the same corner, by the lead that mintx_edge's pol latch needs over data with its real load: 130, 90 and 70 ps at slow, tt and fast (`make pol-setup`). The `logic` bench builds mintx_mod and the real-number model together in Verilator and decodes each of 447 symbols in every mode and mode change, and the `reset` bench runs an Icarus reset test on the RTL and on the synthesised netlist. Both found no fault. The datasheet has the registers and the edges of each mode.
+mintx_mod (`rtl/mintx_mod.sv`) turns a 1 GHz bit clock and NRZ data into data and pol: OOK and BPSK at 1 Gb/s, and PPM at 500 Mb/s in two 1 ns slots (mode1 and mode0 at 00, 01 and 10, with 11 sending nothing). data is the XOR of a register that toggles at the start of each pulsed slot and a transparent-low latch that follows it half a slot later, so it is free of glitches and no clock reaches an output. pol comes from a transparent-low latch fed by a register, so it moves in the second half of the slot before its pulse, while data is low. The stock OpenROAD flow places and routes it on the kit's standard cells (`make flow`; the flow bench of the sign-off run gave 29 cells and 535 um2) with 0.033 and 0.340 ns of setup slack and 0.067 and 0.141 ns of hold slack at the slow and fast Liberty corners under a 5% derate, and no routing violation. pol is constrained against data's next rise at the same corner, by the lead that mintx_edge's pol latch needs over data with its real load: 130, 90 and 70 ps at slow, tt and fast (`make pol-setup` on commit 9e5e306, whole circuit, core extracted). The `logic` bench builds mintx_mod and the real-number model together in Verilator and decodes each of 447 symbols in every mode and mode change (the model, with lobes from the extracted core at tt), and the `reset` bench runs an Icarus reset test on the RTL and on the synthesised netlist. Both found no fault. The datasheet has the registers and the edges of each mode.
 
 The modes on transistors, mintx_tx with mintx_mod's routed netlist in front of the generator, are not built yet. function_ppm and the model's BPSK and PPM records stand in `signoff/pending`, and function_bpsk runs the generator from bench sources until the modulator's netlist takes their place.
 
