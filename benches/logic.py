@@ -55,7 +55,7 @@ class Schedule:
         first = len(self.lines) + 1
         self.lines.append((1, MODES[mode], bit))
         for _ in range(LENGTH[mode] - 1):
-            # the second slot of a PPM symbol samples nothing, so its inputs are noise
+            # the edge that starts a PPM symbol's first slot samples nothing, so the line after the symbol's own is noise
             self.lines.append((1, *self._noise()))
 
         if mode == "ook":

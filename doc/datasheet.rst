@@ -1,7 +1,7 @@
 MINTX impulse-radio UWB pulse generator
 =======================================
 
-MINTX turns every rising data edge of a 1 Gb/s return-to-zero stream into a single pulse close to a fifth-derivative Gaussian, driven straight into a 50 ohm antenna port with no filter. A polarity input (pol) selects a positive or a negative pulse, so the same generator serves on-off keying and BPSK. It is built on IHP SG13G2 from sg13_lv MOS devices at 1.2 V, rsil resistors and cap_cmim capacitors. The pulse is the sum of four lobes from four output devices. Each device is switched by a triangle that a NAND or NOR gate forms from two taps of a current-starved delay line, so the lobe spacing is one stage delay of that line. Each polarity has its own line, biased from a bench current and trimmed by its own 3-bit word, so the stage delay, and with it the pulse's spectrum, is held over process, supply and temperature.
+MINTX turns every rising data edge of a 1 Gb/s return-to-zero stream into a single pulse close to a fifth-derivative Gaussian, driven straight into a 50 ohm antenna port with no filter. A polarity input (pol) selects a positive or a negative pulse, so the same generator serves on-off keying and BPSK. It is built on IHP SG13G2 from sg13_lv MOS devices at 1.2 V, rsil resistors and cap_cmim capacitors. The pulse is the sum of four lobes from four output devices. Each device is switched by a triangle that a NAND or NOR gate forms from two taps of a current-starved delay line, so the lobe spacing is one stage delay of that line. Each polarity has its own line, biased from a bench current and trimmed by its own 3-bit word. The word sets the line's stage delay for one corner of process, supply and temperature, and nothing in the circuit tracks supply or temperature, so the word must be chosen for the die's corner from the trim table. A word held while the supply and the temperature move does not hold the spectrum.
 
 Block diagram
 -------------
@@ -126,7 +126,11 @@ Operating conditions
      - bcs
      - 001
 
-The load is the bench's antenna port: a 150 fF pad, 100 pF of AC coupling and 50 ohm. The data and pol sources are 0 V to vdd behind 50 ohm with 50 ps edges, and the bias is 20 uA. The codes of each corner are set in ``spice/trim.spice``. Each lies nearest the centre of its line's stage-delay window at that corner, found by sweeping the code and holding line N's pulse to the pulse rows and line P's to the negative pulse's rows and pol_match (the stage-delay window document, ``make window`` on commit d2730a5). Both lines take the same code at every corner.
+The load is the bench's antenna port: a 150 fF pad, 100 pF of AC coupling and 50 ohm. The data and pol sources are 0 V to vdd behind 50 ohm with 50 ps edges, and the bias is 20 uA. vdd comes from a source behind 1 ohm, and the figures hold with that supply. Inductance in the supply must be decoupled near the generator, because it lowers the band below 3.1 GHz at slow.
+
+The codes of each corner are set in ``spice/trim.spice``, and the trim section says how a code is chosen for a corner that the table does not name. Each lies nearest the centre of its line's stage-delay window at that corner, found by sweeping the code and holding line N's pulse to the pulse rows and line P's to the negative pulse's rows and pol_match (the stage-delay window document, ``make window`` on commit d2730a5). Both lines take the same code at every corner.
+
+Every whole-circuit bench starts from the DC operating point and sends its first data edge about 20 ns later, so no figure includes start-up. Pulses sent soon after power-up, or soon after ibias returns from an interruption, can be missing, late or outside the spectrum rows while the bias nodes and their cap_cmim settle. The time to wait has not been characterised.
 
 Every figure below comes from the sign-off run, ``make signoff`` on commit 9e5e306 on 2026-12-21, unless it names another run. The benches simulate the whole circuit with both instances of mintx_core extracted (Magic, capacitance only) and the other blocks as schematics with estimated wire loads.
 
@@ -138,6 +142,8 @@ Trim
 .. image:: trim_curve.png
 
 The stage delay falls with the code because each code bit switches in a binary-weighted starving leg of each polarity. It goes as the inverse of the starving current, so one step moves it by 4 to 21%, most at the low codes. The slow-to-fast spread at one code is 1.33 to 1.74, and each corner's code leaves one code spare at its end of the word. The table of stage delays above gives the curve's points, the mean of the two lines (``make window`` on commit d2730a5, schematic lines). Each line's own window at each corner is in the stage-delay window document.
+
+A code holds only at the corner it was chosen for. For a process, supply and temperature that the table does not name, each line takes the code whose stage delay on that line, in the dline bench at that corner, lies nearest 69 ps, the centre of the typical window. That code and its neighbours are then held to the pulse rows in the pulse and pulse_neg benches at that corner, as ``make crossings`` does. Where the supply or the temperature of a die moves in use, its codes must move with them.
 
 Pulse and spectrum
 ------------------
@@ -189,7 +195,7 @@ mintx_mod (``rtl/mintx_mod.sv``) turns a 1 GHz bit clock and NRZ data into data 
      - low
      - low
 
-din and the mode are sampled at the rising clock edge that starts the last slot before a symbol, and the symbol's first slot starts at the next rising edge. The edge that starts the second slot of a PPM symbol samples nothing, so a mode change takes effect at the next symbol start, and PPM's din must hold for the two cycles of its symbol. A PPM one followed by a zero puts two pulses 1 ns apart, as two OOK ones. rst_n clears every register and both latches at once, so data and pol are low under reset. Its release is timed like din's.
+din and the mode are sampled at the rising clock edge that starts the last slot before a symbol, and the symbol's first slot starts at the next rising edge. In PPM the edge that starts a symbol's first slot samples nothing, and the edge that starts its second slot samples din and the mode for the next symbol, because that slot is the last before it. A mode change therefore takes effect at the next symbol start, and a PPM symbol's din is taken once, at the edge that starts the last slot before the symbol. A PPM one followed by a zero puts two pulses 1 ns apart, as two OOK ones. rst_n clears every register and both latches at once, so data and pol are low under reset. Its release is timed like din's.
 
 .. list-table::
    :header-rows: 1

@@ -207,3 +207,8 @@ The later work (a BPSK polarity input and a pulse-position mode with a synthesis
      - low
      - Budgeted at about 4.2 pJ, with the stretch row close but not expected.
      - ``energy`` row at tt, and the BPSK record of ``energy_bpsk``.
+   * - R26 datasheet
+     - The datasheet put PPM's unsampled edge at the second slot and claimed the trim held over supply and temperature.
+     - medium
+     - The unsampled edge starts the first slot. A code serves one corner, and supply, decoupling and start-up are stated.
+     - ``logic`` bench for PPM sampling and ``make crossings`` for the codes. Supply inductance and start-up are not characterised.
