@@ -53,6 +53,37 @@ def passes(figures, limits):
     return True
 
 
+def shortfall(figures, limits):
+    """The largest miss of any row as a share of its limit, negative where every row holds with margin.
+
+    A run with no figures, or one missing a row's figure, misses without bound.
+    """
+    if not figures:
+        return math.inf
+    worst = -math.inf
+    for name, (low, high) in limits.items():
+        if name not in figures:
+            return math.inf
+        if low is not None:
+            worst = max(worst, (low - figures[name]) / abs(low))
+        if high is not None:
+            worst = max(worst, (figures[name] - high) / abs(high))
+    return worst
+
+
+def best_code(figures, taus, limits, target):
+    """The passing code whose delay lies nearest target, or where none passes, the code that misses least.
+
+    figures and taus are dicts by code.
+    """
+    if not figures:
+        raise ValueError("no code was run")
+    passing = [code for code in figures if shortfall(figures[code], limits) <= 0]
+    if passing:
+        return min(passing, key=lambda code: abs(taus[code] - target))
+    return min(figures, key=lambda code: shortfall(figures[code], limits))
+
+
 def _edge(tau_in, figures_in, tau_out, figures_out, limits):
     """Interpolated stage delay, between a passing and a failing code, where the first row fails.
 

@@ -1,7 +1,7 @@
 import pytest
 from conftest import CASES
 
-from mintx.window import evaluate, line_limits, main, passes, run_folder, shrink, sweep, window
+from mintx.window import best_code, evaluate, line_limits, main, passes, run_folder, shortfall, shrink, sweep, window
 
 LIMITS = {"f10_hi_ghz": (None, 10.6), "lf_reject_db": (12, None)}
 TAUS = [80.0, 76.0, 72.0, 68.0, 64.0, 60.0, 56.0, 52.0]
@@ -166,3 +166,30 @@ def test_empty_window_is_written_and_fails(tmp_path):
     with pytest.raises(SystemExit, match="no window at tt line P"):
         main([str(runs), str(output), "--root", str(tmp_path), "--corners", "tt", "--label", "x"])
     assert "No window (no code passes every pulse row)." in output.read_text()
+
+
+def test_shortfall_is_the_worst_share_of_a_limit():
+    # 6 dB under a 12 dB row is half its limit, 11.66 GHz over 10.6 a tenth
+    assert shortfall({"f10_hi_ghz": 11.66, "lf_reject_db": 6.0}, LIMITS) == pytest.approx(0.5)
+    assert shortfall({"f10_hi_ghz": 10.0, "lf_reject_db": 13.2}, LIMITS) == pytest.approx(-0.0566, abs=1e-3)
+    assert shortfall({"f10_hi_ghz": 10.0}, LIMITS) == float("inf")
+    assert shortfall({}, LIMITS) == float("inf")
+
+
+def test_best_code_takes_the_passing_code_nearest_the_target_in_both_orders():
+    taus = {1: 76.0, 2: 69.5, 3: 63.0}
+    rows = {code: figures(tau) for code, tau in taus.items()}
+    for order in (list(rows), list(reversed(rows))):
+        assert best_code({code: rows[code] for code in order}, taus, LIMITS, 69.0) == 2
+        assert best_code({code: rows[code] for code in order}, taus, LIMITS, 64.0) == 3
+
+
+def test_best_code_without_a_pass_takes_the_least_miss_in_both_orders():
+    taus = {0: 80.0, 1: 74.0}
+    rows = {0: {"f10_hi_ghz": 9.0, "lf_reject_db": 9.0}, 1: {"f10_hi_ghz": 9.0, "lf_reject_db": 11.0}}
+    for order in ([0, 1], [1, 0]):
+        assert best_code({code: rows[code] for code in order}, taus, LIMITS, 69.0) == 1
+    rows[1] = {}
+    assert best_code(rows, taus, LIMITS, 69.0) == 0
+    with pytest.raises(ValueError):
+        best_code({}, taus, LIMITS, 69.0)
