@@ -128,7 +128,7 @@ Operating conditions
 
 The load is the bench's antenna port: a 150 fF pad, 100 pF of AC coupling and 50 ohm. The data and pol sources are 0 V to vdd behind 50 ohm with 50 ps edges, and the bias is 20 uA. vdd comes from a source behind 1 ohm, and the figures hold with that supply. Inductance in the supply must be decoupled near the generator, because it lowers the band below 3.1 GHz at slow.
 
-The codes of each corner are set in ``spice/trim.spice``, and the trim section says how a code is chosen for a corner that the table does not name. Each lies nearest the centre of its line's stage-delay window at that corner, found by sweeping the code and holding line N's pulse to the pulse rows and line P's to the negative pulse's rows and pol_match (the stage-delay window document, ``make window`` on commit d2730a5). Both lines take the same code at every corner.
+The codes of each corner are set in ``spice/trim.spice``, and the trim section says how a code is chosen for a corner that the table does not name. Each lies nearest the centre of its line's stage-delay window at that corner, found by sweeping the code and holding line N's pulse to the pulse rows and line P's to the negative pulse's rows and pol_match (the stage-delay window document, ``make window`` on commit d2730a5). Both lines take the same code at each sign-off corner.
 
 Every whole-circuit bench starts from the DC operating point and sends its first data edge about 20 ns later, so no figure includes start-up. Pulses sent soon after power-up, or soon after ibias returns from an interruption, can be missing, late or outside the spectrum rows while the bias nodes and their cap_cmim settle. The time to wait has not been characterised.
 
@@ -141,9 +141,79 @@ Trim
 
 .. image:: trim_curve.png
 
-The stage delay falls with the code because each code bit switches in a binary-weighted starving leg of each polarity. It goes as the inverse of the starving current, so one step moves it by 4 to 21%, most at the low codes. The slow-to-fast spread at one code is 1.33 to 1.74, and each corner's code leaves one code spare at its end of the word. The table of stage delays above gives the curve's points, the mean of the two lines (``make window`` on commit d2730a5, schematic lines). Each line's own window at each corner is in the stage-delay window document.
+The stage delay falls with the code because each code bit switches in a binary-weighted starving leg of each polarity. It goes as the inverse of the starving current, so one step moves it by 4 to 21%, most at the low codes. The slow-to-fast spread at one code is 1.33 to 1.74, and each sign-off corner's code leaves one code spare at its end of the word. The table of stage delays above gives the curve's points, the mean of the two lines (``make window`` on commit d2730a5, schematic lines). Each line's own window at each corner is in the stage-delay window document.
 
 A code holds only at the corner it was chosen for. For a process, supply and temperature that the table does not name, each line takes the code whose stage delay on that line, in the dline bench at that corner, lies nearest 69 ps, the centre of the typical window. That code and its neighbours are then held to the pulse rows in the pulse and pulse_neg benches at that corner, as ``make crossings`` does. Where the supply or the temperature of a die moves in use, its codes must move with them.
+
+The codes of each line at every corner of the ranges follow. The first three are the sign-off corners (sign-off run), the rest come from ``make crossings`` on commit cb4ca87, where a line whose pulse misses a row is given the code that misses by the least share of its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - trim_n2..0
+     - trim_p2..0
+     - pulse rows
+   * - tt, 1.20 V, 27 C (tt)
+     - 010
+     - 010
+     - held
+   * - ss, 1.08 V, -40 C, wcs (slow)
+     - 110
+     - 110
+     - held
+   * - ff, 1.32 V, 85 C, bcs (fast)
+     - 001
+     - 001
+     - held
+   * - tt, 1.08 V, -40 C
+     - 010
+     - 100
+     - fail
+   * - tt, 1.32 V, -40 C
+     - 001
+     - 010
+     - fail
+   * - tt, 1.08 V, 85 C
+     - 100
+     - 011
+     - held by the positive pulse, fail for the negative
+   * - tt, 1.32 V, 85 C
+     - 010
+     - 010
+     - held
+   * - ss, 1.08 V, 85 C, wcs
+     - 110
+     - 110
+     - fail
+   * - ss, 1.32 V, -40 C, wcs
+     - 010
+     - 010
+     - held
+   * - ss, 1.32 V, 85 C, wcs
+     - 010
+     - 001
+     - fail
+   * - ff, 1.32 V, -40 C, bcs
+     - 000
+     - 001
+     - fail
+   * - ff, 1.08 V, 85 C, bcs
+     - 010
+     - 010
+     - held
+   * - ff, 1.08 V, -40 C, bcs
+     - 001
+     - 001
+     - fail
+   * - ss, 1.08 V, -40 C, bcs
+     - 110
+     - 110
+     - held
+   * - ff, 1.32 V, 85 C, wcs
+     - 001
+     - 001
+     - held
 
 Pulse and spectrum
 ------------------
@@ -293,90 +363,55 @@ The ``logic`` bench drives the real-number model from mintx_mod, built together 
 Crossings
 ---------
 
-Each block's shortest bench also ran at five crossings of the supply, temperature and passive ranges, on commit 8e017df (``make crossings``). Each line's pulse (the positive one for line N, the negative one for line P) ran at the nearest corner's code and at the code whose stage delay on that line lies nearest 69 ps. The table shows each line's better code. Three crossings hold every pulse row in both polarities and two miss, as on the earlier two-line design.
+The pulse rows were also run at every corner of the supply and temperature ranges for typical, slow and fast devices, with the passives following the devices, and with the passives against the devices at two corners (``make crossings`` on commit cb4ca87, whole circuit with the core extracted, recorded in the crossings document). Each line's pulse ran at the nearest sign-off corner's code and at the codes around the one whose stage delay lies nearest 69 ps, and the trim table gives each line's best code.
+
+The pulse rows hold in both polarities at tt at 1.32 V and 85 C, ss at 1.32 V and -40 C, ff at 1.08 V and 85 C, and at the two passive crossings. At the seven corners below they fail. The table gives each line's best code and the rows it misses there: the band below 3.1 GHz is the peak over the level below 3.1 GHz, against 12 dB, and an edge is the -10 dB edge that leaves 3.1 to 10.6 GHz.
 
 .. list-table::
    :header-rows: 1
 
-   * - crossing
-     - line
-     - code
-     - amplitude (mV)
-     - low band (dB)
-     - pol_match
-     - pulse rows
-   * - ss, 1.08 V, 85 C, wcs
-     - N
-     - 110
-     - 194
-     - 4.8
-     -
-     - missed
-   * - ss, 1.08 V, 85 C, wcs
-     - P
-     - 110
-     - 179
-     - 1.5
-     - 0.611
-     - missed
-   * - ff, 1.32 V, -40 C, bcs
-     - N
-     - 001
-     - 538
-     - 9.6
-     -
-     - missed
-   * - ff, 1.32 V, -40 C, bcs
-     - P
-     - 001
-     - 539
-     - 10.8
-     - 0.876
-     - missed
-   * - ff, 1.08 V, 85 C, bcs
-     - N
+   * - corner
+     - code N
+     - positive pulse
+     - code P
+     - negative pulse
+   * - tt, 1.08 V, -40 C
      - 010
-     - 304
-     - 15.3
-     -
-     - met
-   * - ff, 1.08 V, 85 C, bcs
-     - P
+     - 8.1 dB, lower edge at DC
+     - 100
+     - 11.3 dB, pol_match 0.879
+   * - tt, 1.32 V, -40 C
+     - 001
+     - 10.6 dB
      - 010
-     - 300
-     - 14.8
-     - 0.974
+     - upper edge at 10.62 GHz, pol_match 0.944
+   * - tt, 1.08 V, 85 C
+     - 100
      - met
-   * - ss, 1.08 V, -40 C, bcs
-     - N
+     - 011
+     - 10.6 dB, pol_match 0.945
+   * - ss, 1.08 V, 85 C, wcs
      - 110
-     - 226
-     - 13.5
-     -
-     - met
-   * - ss, 1.08 V, -40 C, bcs
-     - P
+     - 194 mV, 4.8 dB, lower edge at DC
      - 110
-     - 219
-     - 12.1
-     - 0.985
-     - met
-   * - ff, 1.32 V, 85 C, wcs
-     - N
+     - 179 mV, 1.5 dB, lower edge at DC, pol_match 0.611
+   * - ss, 1.32 V, 85 C, wcs
+     - 010
+     - 10.9 dB
      - 001
-     - 474
-     - 14.3
-     -
-     - met
-   * - ff, 1.32 V, 85 C, wcs
-     - P
+     - 8.9 dB, lower edge at 2.99 GHz, pol_match 0.942
+   * - ff, 1.32 V, -40 C, bcs
+     - 000
+     - 8.7 dB, lower edge at 0.45 GHz
      - 001
-     - 471
-     - 14.8
-     - 0.968
-     - met
+     - 10.8 dB, pol_match 0.876
+   * - ff, 1.08 V, -40 C, bcs
+     - 001
+     - 7.7 dB, lower edge at DC
+     - 001
+     - 9.5 dB, lower edge at DC, pol_match 0.836
 
-At slow and hot the pulling lobes fall behind, so both pulses are small and push-heavy, and the core alone gives 195 mV. At fast and cold the pulling lobes are the wide ones and the band below 3.1 GHz stays 9.6 and 10.8 dB down. A line's even and odd windows drift apart by about 7 ps from the cold crossing to the hot one (design failures, push against pull), and with one line a polarity the negative pulse follows the same drift, more steeply at slow and hot.
+The cause is push against pull. A line's windows alternate between stages whose output rises (the NAND windows) and stages whose output falls (the NOR windows). At the NAND and NOR inputs, the NAND windows run 9 ps shorter than the NOR windows at -40 C and 13 ps longer at 85 C (tt, 1.08 V, code 010, design runs of the pulse_neg deck on commit 4099141), so the pulse is pull-heavy when cold and push-heavy when hot. The core itself, driven with equal windows on its own bench, is pull-heavy by 13 to 19% of the pulse's charge at 1.08 V with typical and fast devices, against 2 to 7% with slow devices and at most 6% either way at 1.32 V (the core bench of the same crossings run). The sign-off corners pair slow devices with cold and fast devices with hot, where these drifts partly cancel. A code moves the stage delay only, so no code restores the balance at the corners above, and they stand in ``signoff/pending`` as out of reach (design failures, push against pull over the ranges).
 
 Area
 ----
@@ -388,4 +423,4 @@ The drawn core measures 64.7 by 66.3 um (4291 um², the sign-off area figure), a
 Open items
 ----------
 
-The skew row is open. With one line a polarity the line switches no longer take part, and each polarity alone spreads by 1.74 ps (positive) and 1.78 ps (negative) over 30 samples. The positive pulse keeps a mean of 3.9 ps, the difference of its NOR and NAND paths, and the row, which takes the worse polarity of each sample, spans -8.9 to 14.0 ps at 3σ against 5 ps. Most of the mismatch is in the core's first tap inverters (design failures, skew of each polarity on its own line). Two crossings outside the specification's corners, slow and hot and fast and cold, miss the pulse rows in both polarities (the crossings above). The modes on transistors (mintx_tx, the modulator's routed netlist in front of the generator, with func_bpsk and func_ppm run from it) and the model's BPSK and PPM records are not built yet, so function_ppm stands in ``signoff/pending``.
+The skew row is open. With one line a polarity the line switches no longer take part, and each polarity alone spreads by 1.74 ps (positive) and 1.78 ps (negative) over 30 samples. The positive pulse keeps a mean of 3.9 ps, the difference of its NOR and NAND paths, and the row, which takes the worse polarity of each sample, spans -8.9 to 14.0 ps at 3σ against 5 ps. Most of the mismatch is in the core's first tap inverters (design failures, skew of each polarity on its own line). The pulse rows fail at seven corners of the supply and temperature ranges that are not sign-off corners, in one polarity at tt at 1.08 V and 85 C and in both at the other six (the crossings above). The modes on transistors (mintx_tx, the modulator's routed netlist in front of the generator, with func_bpsk and func_ppm run from it) and the model's BPSK and PPM records are not built yet, so function_ppm stands in ``signoff/pending``.

@@ -212,3 +212,8 @@ The later work (a BPSK polarity input and a pulse-position mode with a synthesis
      - medium
      - The unsampled edge starts the first slot. A code serves one corner, and supply, decoupling and start-up are stated.
      - ``logic`` bench for PPM sampling and ``make crossings`` for the codes. Supply inductance and start-up are not characterised.
+   * - R27 range-corners
+     - At seven corners of the supply and temperature ranges the pulse rows fail: line windows drift with temperature, the core's push against pull with supply and process.
+     - high
+     - None found in three recorded trials. Listed as out of reach, codes in the trim table.
+     - ``make crossings`` (``doc/crossings.rst``), ``signoff/pending``.

@@ -92,7 +92,7 @@ At tt the positive pulse peaks at 6.30 GHz, its lobes are +95, -191, +192 and -1
 
 The skew row is open. Each polarity now depends on one line, so the line switches fall out of it: the positive pulse alone gives 3.93 ± 1.74 ps and the negative -1.83 ± 1.78 ps (mean and sigma over 30 samples). The row takes the worse polarity of each sample, and the positive pulse's systematic 3.9 ps, the difference of the NOR and NAND paths that a deskew resistor took out between the two lines of the earlier design, spreads its samples over -8.9 to 14.0 ps at 3σ. Mismatch on one group of devices at a time puts most of the rest in the core's first tap inverters (1.0 and 1.5 ps), so resizing the tap chains and matching the two paths inside the core is the next skew design (`doc/failures.rst`, skew of each polarity on its own line).
 
-The drawn core is 64.7 by 66.3 um (4291 um2), with DRC clean and LVS matched, and it gives 404, 249 and 479 mV at tt, slow and fast on its own bench. The planted faults all failed their rows in the sign-off run, as they must: `nor_b_taps` (core 0's NOR B on the wrong taps) gave 12 bit errors in `function_typical`, `bias_mirror_m3` (the bias mirror's reference entered with m=3) lifted the model's PSD to -40.0 dBm/MHz at fast in `model_psd`, `core1_forward` (core 1 wired to line P's taps in forward order, so it fires on the return edge) took `pol_match` to 0.005, `mod_ppm_slots` (PPM's two slots swapped in mintx_mod) gave 117 failures in `logic_bench`, and `md_finger_missing` (MD one finger short in the layout) failed LVS in the core's own configuration. Every open row stands in `signoff/pending` with its reason. So do the two crossings that miss (`doc/crossings.rst`, `make crossings` on commit 8e017df): at slow and hot the positive pulse gives 194 mV with the band below 3.1 GHz 4.8 dB down and the negative one 179 mV with 1.5 dB, and at fast and cold the band is 9.6 and 10.8 dB down. Push against pull follows the difference between a line's even and odd windows, which drifts by about 7 ps over temperature, and both crossings stand as out of reach (`doc/failures.rst`).
+The drawn core is 64.7 by 66.3 um (4291 um2), with DRC clean and LVS matched, and it gives 404, 249 and 479 mV at tt, slow and fast on its own bench. The planted faults all failed their rows in the sign-off run, as they must: `nor_b_taps` (core 0's NOR B on the wrong taps) gave 12 bit errors in `function_typical`, `bias_mirror_m3` (the bias mirror's reference entered with m=3) lifted the model's PSD to -40.0 dBm/MHz at fast in `model_psd`, `core1_forward` (core 1 wired to line P's taps in forward order, so it fires on the return edge) took `pol_match` to 0.005, `mod_ppm_slots` (PPM's two slots swapped in mintx_mod) gave 117 failures in `logic_bench`, and `md_finger_missing` (MD one finger short in the layout) failed LVS in the core's own configuration. Every open row stands in `signoff/pending` with its reason. So do the corners of the supply and temperature ranges where the pulse rows fail (`doc/crossings.rst`, `make crossings` on commit cb4ca87, whole circuit with the core extracted). They hold at five of the twelve corners that are not sign-off corners and fail at seven: tt at 1.08 V and -40 C and at 1.32 V and -40 C, ss at 1.08 V and 85 C and at 1.32 V and 85 C, ff at 1.32 V and -40 C and at 1.08 V and -40 C, and for the negative pulse tt at 1.08 V and 85 C. The worst is ss at 1.08 V and 85 C, where the positive pulse gives 194 mV with the band below 3.1 GHz 4.8 dB down and the negative one 179 mV with 1.5 dB. Push against pull drifts with temperature through the lines' alternating windows and with supply and process in the core itself, a code moves only the stage delay, and these corners stand as out of reach (`doc/failures.rst`). The datasheet's trim table gives each line's code at every corner.
 
 ![pulse and spectrum at the three corners](doc/pulse_corners.png)
 
@@ -123,7 +123,7 @@ Longer runs are make targets whose results are committed.
 |---|---|---|
 | `make window` | dline, pulse and pulse_neg benches over every code at tt, slow and fast | `doc/tau_window.rst` |
 | `make ones` | core bench at tt, slow and fast | `spice/ones.spice`, the core's mean current into out in a run of ones |
-| `make crossings` | dline, core, pulse and pulse_neg benches at five crossings of the supply, temperature and passive ranges | `doc/crossings.rst` |
+| `make crossings` | dline, core, pulse and pulse_neg benches at every corner of the supply and temperature ranges and two with the passives against the devices | `doc/crossings.rst` |
 | `make blocks` | dline and core benches at tt | printed |
 | `make layout-png` | the drawn core through KLayout's Python (`PYTHON_EXE`) | `doc/mintx_core_layout.png` |
 | `make plots` | the datasheet's plots from the last `make signoff` and `make window` | `doc/*.png` |
