@@ -411,7 +411,7 @@ The pulse rows hold in both polarities at tt at 1.32 V and 85 C, ss at 1.32 V an
      - 001
      - 9.5 dB, lower edge at DC, pol_match 0.836
 
-The cause is push against pull. A line's windows alternate between stages whose output rises (the NAND windows) and stages whose output falls (the NOR windows). At the NAND and NOR inputs, the NAND windows run 9 ps shorter than the NOR windows at -40 C and 13 ps longer at 85 C (tt, 1.08 V, code 010, design runs of the pulse_neg deck on commit 4099141), so the pulse is pull-heavy when cold and push-heavy when hot. The core itself, driven with equal windows on its own bench, is pull-heavy by 13 to 19% of the pulse's charge at 1.08 V with typical and fast devices, against 2 to 7% with slow devices and at most 6% either way at 1.32 V (the core bench of the same crossings run). The sign-off corners pair slow devices with cold and fast devices with hot, where these drifts partly cancel. A code moves the stage delay only, so no code restores the balance at the corners above, and they stand in ``signoff/pending`` as out of reach (design failures, push against pull over the ranges).
+The cause is push against pull. A line's windows alternate between stages whose output rises (the NAND windows) and stages whose output falls (the NOR windows). At the NAND and NOR inputs, the NAND windows run 9 ps shorter than the NOR windows at -40 C and 13 ps longer at 85 C (tt, 1.08 V, code 010, the pulse_neg deck with the core extracted and the line and core nodes saved, run outside CI on commit c120fbe), so the pulse is pull-heavy when cold and push-heavy when hot. The core itself, driven with equal windows on its own bench, is pull-heavy by 13 to 19% of the pulse's charge at 1.08 V with typical and fast devices, against 2 to 7% with slow devices and at most 6% either way at 1.32 V (the core bench of the same crossings run). The sign-off corners pair slow devices with cold and fast devices with hot, where these drifts partly cancel. A code moves the stage delay only, so no code restores the balance at the corners above, and they stand in ``signoff/pending`` as out of reach (design failures, push against pull over the ranges).
 
 Area
 ----

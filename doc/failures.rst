@@ -149,7 +149,7 @@ Crossings in both polarities
    ``make crossings`` on commit 8e017df ran each line's own pulse at five crossings. Three hold every row in both polarities. At slow and hot the positive pulse gives 194 mV with the band below 3.1 GHz 4.8 dB down (206 mV and 6.0 dB on the two-line design) and the negative one 179 mV with 1.5 dB and pol_match 0.61, and at fast and cold the band is 9.6 and 10.8 dB down. Both come from the drift of a line's even against its odd windows (push against pull, above), which the negative pulse follows as well, and both crossings stay listed as out of reach.
 
 Push against pull over the ranges
-   ``make crossings`` on commit cb4ca87 ran every corner of the supply and temperature ranges. Seven corners miss the pulse rows: tt at 1.08 V and -40 C (band below 3.1 GHz 8.1 dB down at best), tt at 1.32 V and -40 C (10.6 dB), the negative pulse at tt, 1.08 V and 85 C (10.6 dB), ss at 1.08 V and 85 C (194 mV, 4.8 dB), ss at 1.32 V and 85 C (10.9 and 8.9 dB), ff at 1.32 V and -40 C (8.7 dB) and ff at 1.08 V and -40 C (7.7 dB). Two causes add. At tt, 1.08 V and code 010 the NAND windows at the NAND and NOR inputs run 9.2 ps shorter than the NOR windows at -40 C and 13.2 ps longer at 85 C, of which 3.3 ps comes from the stages, 11.4 ps from the tap buffers, whose trip point sits on the slow ramps, and 7.7 ps from the core's tap chains on the slow falling tap edges (design runs of the pulse_neg deck on commit 4099141 with the nodes saved). The core itself, on its own bench with equal windows, is pull-heavy by 13 to 19% of the charge at 1.08 V with typical and fast devices, by 2 to 7% with slow devices, and within 6% at 1.32 V (core bench of the crossings run). Three designs were tried on copies of the netlists, each judged by short whole-circuit runs of the pulse_neg deck at every corner at the code nearest 69 ps. Three-inverter tap buffers (a 2.6/1.6 um detector at minimum length, then 4/2 and 12/6 um drivers, starving devices scaled to 0.77) removed the drift with temperature, but the detector's trip point against the stages' switching levels moves with supply and process: the positive pulse's net charge ranged from -22 to +19%, and only two of fifteen corners held every row. A non-inverting line of ten starved half-stages, each window one rising and one falling half-stage, with a pass-gate and an inverter branch held together by a weak cross-coupled pair at each tap, kept the windows within -3.3 to +6.2 ps at every corner, but each window carries two stages' fixed delay, and slow reached only 87 ps at code 111 (81 ps with 36/24 um switches and 3.2 times the starving current). The same line starved on the NMOS side only, so a window holds one starved fall and one unstarved rise, reached 74 ps at slow with 96/48 um switches and 3.5 times the starving current, but at 1.08 V the positive pulse stayed 18 to 23% pull-heavy with typical and fast devices (band below 3.1 GHz 9.7 to 12.0 dB) and 2% with slow ones, which is the core's own drift. NAND stacks of 1.5 times the width in the extracted core moved every corner of the core bench by 13 to 48 points and widened the spread from 23 to 35 points. A window balance that holds over the ranges therefore needs both a new line and a core whose push against pull does not depend on process at low supply, and the seven corners stay listed as out of reach. The trial netlists were not kept.
+   ``make crossings`` on commit cb4ca87 ran every corner of the supply and temperature ranges. Seven corners miss the pulse rows: tt at 1.08 V and -40 C (band below 3.1 GHz 8.1 dB down at best), tt at 1.32 V and -40 C (10.6 dB), the negative pulse at tt, 1.08 V and 85 C (10.6 dB), ss at 1.08 V and 85 C (194 mV, 4.8 dB), ss at 1.32 V and 85 C (10.9 and 8.9 dB), ff at 1.32 V and -40 C (8.7 dB) and ff at 1.08 V and -40 C (7.7 dB). Two causes add. At tt, 1.08 V and code 010 the NAND windows at the NAND and NOR inputs run 9.2 ps shorter than the NOR windows at -40 C and 13.2 ps longer at 85 C, of which 3.3 ps comes from the stages, 11.4 ps from the tap buffers, whose trip point sits on the slow ramps, and 7.7 ps from the core's tap chains on the slow falling tap edges (the pulse_neg deck with the core extracted and the line and core nodes saved, run outside CI on commits 4099141 and c120fbe with the same figures). The core itself, on its own bench with equal windows, is pull-heavy by 13 to 19% of the charge at 1.08 V with typical and fast devices, by 2 to 7% with slow devices, and within 6% at 1.32 V (core bench of the crossings run). Three designs were tried on copies of the netlists, each judged by short whole-circuit runs of the pulse_neg deck at every corner at the code nearest 69 ps. The trial netlists and the scripts of these runs were not kept, so whether their core was the extracted one or the schematic is not recorded. Three-inverter tap buffers (a 2.6/1.6 um detector at minimum length, then 4/2 and 12/6 um drivers, starving devices scaled to 0.77) removed the drift with temperature, but the detector's trip point against the stages' switching levels moves with supply and process: the positive pulse's net charge ranged from -22 to +19%, and only two of fifteen corners held every row. A non-inverting line of ten starved half-stages, each window one rising and one falling half-stage, with a pass-gate and an inverter branch held together by a weak cross-coupled pair at each tap, kept the windows within -3.3 to +6.2 ps at every corner, but each window carries two stages' fixed delay, and slow reached only 87 ps at code 111 (81 ps with 36/24 um switches and 3.2 times the starving current). The same line starved on the NMOS side only, so a window holds one starved fall and one unstarved rise, reached 74 ps at slow with 96/48 um switches and 3.5 times the starving current, but at 1.08 V the positive pulse stayed 18 to 23% pull-heavy with typical and fast devices (band below 3.1 GHz 9.7 to 12.0 dB) and 2% with slow ones, which is the core's own drift. NAND stacks of 1.5 times the width in the extracted core moved every corner of the core bench by 13 to 48 points and widened the spread from 23 to 35 points. A window balance that holds over the ranges therefore needs both a new line and a core whose push against pull does not depend on process at low supply, and the seven corners stay listed as out of reach.
 
 Modulator
 ---------
